@@ -1,0 +1,70 @@
+output buffer differential gain and headroom review
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+.param vcm=0.3
+.include cells/output_buffer.sp
+
+* SUPPLY
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* INPUTS
+vcm cm 0 {vcm}
+vdiff diff 0 0
+bpop pop 0 v=v(cm)+v(diff)/2
+bpon pon 0 v=v(cm)-v(diff)/2
+
+* REFERENCE CURRENT
+* A constant-gm bias gives a current proportional to absolute temperature over rhigh.
+bptat ptat 0 v={0.1*(temper+273.15)/300.15}
+xrref ptat pref 0 rhigh w=1u l=676.4u b=0
+vsense pref 0 0
+fref 0 nb vsense 1
+xmb1 nb nb 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb2 nc nb 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* The cascode holds the mirror drain near the diode voltage, because the halo-implanted
+* NMOS loses about 25% of accuracy over 0.6 V of drain swing even at 10 um.
+vcas cas 0 0.44
+xmb3 nd cas nc 0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vib ibb nd 0
+
+* ADC SAMPLING CAPACITORS
+cadcp outp 0 2p
+cadcn outn 0 2p
+
+xbuf vdd 0 pop pon outp outn ibb output_buffer
+
+.control
+set num_threads=1
+
+* SWEEP
+dc vdiff -0.2 0.2 1m
+let vout=v(outp)-v(outn)
+let gain=deriv(vout)
+meas dc buf_gain find gain at=0
+meas dc supply_v find v(vdd) at=0
+meas dc outp_v find v(outp) at=0
+meas dc outn_v find v(outn) at=0
+meas dc outp_peak find v(outp) at=0.15
+let buf_headroom_v=supply_v-max(outp_v,outn_v)
+let headroom_peak=supply_v-outp_peak
+echo "buf_gain = $&buf_gain"
+echo "buf_headroom_v = $&buf_headroom_v"
+echo "buf_headroom_peak_v = $&headroom_peak"
+
+* CURRENTS AND LEVELS
+tran 1u 300u uic
+meas tran iref avg i(vib) from=200u to=300u
+meas tran itotal avg i(vdd) from=200u to=300u
+meas tran outp_t avg v(outp) from=200u to=300u
+meas tran outn_t avg v(outn) from=200u to=300u
+let follower_ua=(-itotal-iref)/2*1e6
+let iref_na=iref*1e9
+echo "buf_iref_na = $&iref_na"
+echo "buf_follower_ua = $&follower_ua"
+echo "buf_outp_v = $&outp_t"
+echo "buf_outn_v = $&outn_t"
+.endc
+.end

@@ -1,0 +1,267 @@
+import re
+from pathlib import Path
+from typing import NamedTuple, Optional
+
+import numpy as np
+
+PULSE_COUNT = 60
+PULSE_PERIOD = 1e-3
+PEAK_WINDOW = 60e-6
+BASELINE_WINDOW = 20e-6
+SEGMENTS = ((1, 30, 0.0), (31, 60, 30e-3))  # first pulse, last pulse, start time
+FINAL_PULSES = 5
+SETTLE_BAND_DB = 0.5
+POWER_PULSES = (51, 60)
+REFERENCE_FREQUENCY = 1e3
+BANDWIDTH_DROP_DB = 3.0
+INVERSION_LIMIT_DEG = 90.0
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class Figure(NamedTuple):
+    name: str
+    value: Optional[float]
+    reason: str = ""
+
+
+# READING
+
+def read_table(path, complex=False):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into a dict of arrays.
+
+    With complex=True every name owns a real and an imaginary column, and the
+    scale (first name) is returned as its real part.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
+    lines = [tokens for tokens in lines if tokens and not tokens[0].startswith("#")]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    names = [name.lower() for name in lines[0]]
+    if all(NUMBER.fullmatch(name) for name in names):
+        raise ValueError(f"{path}: first line is numbers, a header of vector names is expected")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated name in header {names}")
+    rows = lines[1:]
+    if not rows:
+        raise ValueError(f"{path}: header but no data")
+
+    width = 2 * len(names) if complex else len(names)
+    for number, tokens in enumerate(rows, start=1):
+        if len(tokens) != width:
+            raise ValueError(f"{path}: data row {number} has {len(tokens)} columns, {width} expected")
+        for token in tokens:
+            if not NUMBER.fullmatch(token):
+                raise ValueError(f"{path}: data row {number} has the non-numeric token {token!r}")
+    data = np.array(rows, dtype=float)
+
+    if complex:
+        data = data[:, 0::2] + 1j * data[:, 1::2]
+        if np.any(data[:, 0].imag != 0):
+            raise ValueError(f"{path}: scale {names[0]} has an imaginary part")
+    scale = data[:, 0].real
+    if np.any(np.diff(scale) <= 0):
+        step = int(np.nonzero(np.diff(scale) <= 0)[0][0]) + 2
+        raise ValueError(f"{path}: {names[0]} does not increase at data row {step}")
+
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    table[names[0]] = scale
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise ValueError(f"no vector {name!r} among {sorted(table)}")
+    return table[name]
+
+
+# PULSE TRAIN
+
+def pulse_start(pulse):
+    return (pulse - 0.5) * PULSE_PERIOD
+
+
+def window(time, values, begin, end):
+    if begin < time[0] or end > time[-1]:
+        raise ValueError(
+            f"window {begin * 1e3:.4f} to {end * 1e3:.4f} ms lies outside the data "
+            f"({time[0] * 1e3:.4f} to {time[-1] * 1e3:.4f} ms)")
+    inside = (time > begin) & (time < end)
+    edges = np.interp([begin, end], time, values)
+    return (np.concatenate([[begin], time[inside], [end]]),
+            np.concatenate([[edges[0]], values[inside], [edges[1]]]))
+
+
+def window_mean(time, values, begin, end):
+    """Time average by the trapezoid rule, so uneven steps carry their own weight."""
+    span_time, span_values = window(time, values, begin, end)
+    area = np.sum(0.5 * (span_values[1:] + span_values[:-1]) * np.diff(span_time))
+    return area / (end - begin)
+
+
+def pulse_amplitude(time, v_diff, pulse):
+    """Peak over the pulse and its tail, less the mean just before the pulse."""
+    start = pulse_start(pulse)
+    baseline = window_mean(time, v_diff, start - BASELINE_WINDOW, start)
+    _, peak_values = window(time, v_diff, start, start + PEAK_WINDOW)
+    return peak_values.max() - baseline
+
+
+def pulse_amplitudes(time, v_diff, count=PULSE_COUNT):
+    return np.array([pulse_amplitude(time, v_diff, pulse) for pulse in range(1, count + 1)])
+
+
+def final_amplitude(amplitudes):
+    return float(np.mean(amplitudes[-FINAL_PULSES:]))
+
+
+def settle_pulse(amplitudes, band_db=SETTLE_BAND_DB):
+    """Index of the first pulse from which every pulse stays within the band around the final amplitude, or None."""
+    final = final_amplitude(amplitudes)
+    if final <= 0:
+        return None
+    with np.errstate(divide="ignore", invalid="ignore"):
+        deviation = 20 * np.log10(np.asarray(amplitudes) / final)
+    inside = np.abs(deviation) <= band_db
+    outside = np.nonzero(~inside)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == len(amplitudes) - 1:
+        return None
+    return int(outside[-1]) + 1
+
+
+def settle_time(amplitudes, first_pulse, segment_start, band_db=SETTLE_BAND_DB):
+    index = settle_pulse(amplitudes, band_db)
+    if index is None:
+        return None
+    return pulse_start(first_pulse + index) - segment_start
+
+
+def supply_power(time, vdd, i_vdd, first=POWER_PULSES[0], last=POWER_PULSES[1]):
+    """Mean of -v(vdd)*i(vdd) from the start of pulse first to the start of pulse last + 1."""
+    begin = pulse_start(first)
+    end = min(pulse_start(last + 1), time[-1])
+    if end < pulse_start(last) + PEAK_WINDOW:
+        raise ValueError(f"data end at {time[-1] * 1e3:.4f} ms, before pulse {last} is over")
+    return window_mean(time, -vdd * i_vdd, begin, end)
+
+
+# FREQUENCY RESPONSE
+
+def decibels(response):
+    return 20 * np.log10(np.abs(response))
+
+
+def level_at(frequency, response, target=REFERENCE_FREQUENCY):
+    """Level in dB and phase in degrees at target, both linear in log frequency."""
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(f"{target:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    log_frequency = np.log10(frequency)
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    return (float(np.interp(np.log10(target), log_frequency, decibels(response))),
+            float(np.interp(np.log10(target), log_frequency, phase)))
+
+
+def gain_range(frequency, zt_bottom, zt_top):
+    """Return |Zt| at the bottom in dBOhm and its ratio to the top in dB, both at 1 kHz."""
+    bottom_db, bottom_phase = level_at(frequency, zt_bottom)
+    top_db, top_phase = level_at(frequency, zt_top)
+    shift = (top_phase - bottom_phase + 180) % 360 - 180
+    if abs(shift) > INVERSION_LIMIT_DEG:
+        raise ValueError(f"transimpedance at the top setting is inverted ({shift:.1f} deg from the bottom at 1 kHz)")
+    return bottom_db, bottom_db - top_db
+
+
+def bandwidth(frequency, response, reference=REFERENCE_FREQUENCY, drop_db=BANDWIDTH_DROP_DB):
+    """Lowest frequency above the reference where the level is drop_db below it, or None."""
+    level, _ = level_at(frequency, response, reference)
+    target = level - drop_db
+    above = frequency > reference
+    log_frequency = np.concatenate([[np.log10(reference)], np.log10(frequency[above])])
+    levels = np.concatenate([[level], decibels(response[above])])
+
+    fallen = np.nonzero(levels <= target)[0]
+    if fallen.size == 0:
+        return None
+    i = fallen[0]
+    fraction = (target - levels[i - 1]) / (levels[i] - levels[i - 1])
+    return float(10 ** (log_frequency[i - 1] + fraction * (log_frequency[i] - log_frequency[i - 1])))
+
+
+def phase_margin(frequency, loop_gain):
+    """Return 180 deg plus the phase of the return ratio T (positive real at DC for
+    negative feedback) where |T| first falls through 1, unwrapped from the low end.
+
+    A single pole A0 / (1 + s/p1) with A0 > 1 gives about 90 deg. Without a
+    crossing the result is None.
+    """
+    start_phase = np.degrees(np.angle(loop_gain[0]))
+    if abs(start_phase) > 90:
+        raise ValueError(f"loop gain has phase {start_phase:.1f} deg at {frequency[0]:g} Hz, "
+                         "a positive return ratio is expected at low frequency")
+    levels = decibels(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    log_frequency = np.log10(frequency)
+
+    falling = np.nonzero((levels[:-1] >= 0) & (levels[1:] < 0))[0]
+    if falling.size == 0:
+        return None
+    i = falling[0] + 1
+    fraction = (0 - levels[i - 1]) / (levels[i] - levels[i - 1])
+    return float(180 + phase[i - 1] + fraction * (phase[i] - phase[i - 1]))
+
+
+# BENCH FIGURES
+
+def channel_figures(table):
+    time = column(table, "time")
+    v_diff = column(table, "v(outp)") - column(table, "v(outn)")
+    amplitudes = pulse_amplitudes(time, v_diff)
+
+    finals = []
+    settles = []
+    for first, last, segment_start in SEGMENTS:
+        segment = amplitudes[first - 1:last]
+        finals.append(final_amplitude(segment))
+        settle = settle_time(segment, first, segment_start)
+        settles.append(Figure(
+            "settle_ms", None if settle is None else settle * 1e3,
+            f"pulses {first} to {last} never stay within {SETTLE_BAND_DB} dB of their final amplitude"))
+    low, high = finals
+
+    if low > 0 and high > 0:
+        ratio = Figure("amp_ratio_db", 20 * np.log10(high / low))
+    else:
+        ratio = Figure("amp_ratio_db", None, f"final amplitudes {low * 1e3:.4g} and {high * 1e3:.4g} mV are not both positive")
+    power = supply_power(time, column(table, "v(vdd)"), column(table, "i(vdd)"))
+    return [Figure("out_pk_mv", high * 1e3), ratio, *settles, Figure("power_uw", power * 1e6)]
+
+
+def tia_ac_figures(table):
+    frequency = column(table, "frequency")
+    zt_bottom = column(table, "zt_bottom")
+    zt_top = column(table, "zt_top")
+    zt_max_dbohm, range_db = gain_range(frequency, zt_bottom, zt_top)
+
+    figures = [Figure("zt_max_dbohm", zt_max_dbohm), Figure("range_db", range_db)]
+    for end, response in (("bottom", zt_bottom), ("top", zt_top)):
+        corner = bandwidth(frequency, response)
+        figures.append(Figure(
+            "bw_khz", None if corner is None else corner / 1e3,
+            f"zt_{end} does not fall {BANDWIDTH_DROP_DB:g} dB below its 1 kHz level within the sweep"))
+    return figures
+
+
+def tia_loop_figures(table):
+    frequency = column(table, "frequency")
+    figures = []
+    for setting in range(1, 6):
+        margin = phase_margin(frequency, column(table, f"t{setting}"))
+        figures.append(Figure("pm_deg", margin, f"|t{setting}| never falls through 1 within the sweep"))
+    return figures

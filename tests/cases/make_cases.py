@@ -1,0 +1,169 @@
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+MARK = "# synthetic case written by tests/cases/make_cases.py"
+
+# CHANNEL DESIGN
+RINGING_DB = [6.0, 4.0, 2.5, 1.6, 1.1, 0.8, 0.7, -0.6, 0.45, -0.3, 0.2, -0.1, 0.05]
+STEP_DB = 8.0
+STEP_PULSES = 3.0
+IDLE_CURRENT = 7e-6
+PULSE_CURRENT = 4e-6  # triangle over each 50 us pulse
+SPIKE_CURRENT = 200e-6
+SPIKE_TIMES = (50.3e-3, 60.7e-3)
+VDD = 1.2
+END_TIME = 61e-3
+
+# AC DESIGN
+ZT_BOTTOM_OHM = 1e6
+RANGE_DB = 22.0
+LOOP_DC_GAIN = 2000.0
+LOOP_FIRST_POLE = 50.0
+LOOP_SECOND_POLES = (40e3, 70e3, 120e3, 250e3, 600e3)
+
+
+def ringing(final, count=30):
+    deviation = np.zeros(count)
+    deviation[:len(RINGING_DB)] = RINGING_DB
+    return final * 10 ** (deviation / 20)
+
+
+def exponential(final, count=30):
+    pulses = np.arange(count)
+    deviation = np.where(pulses < 20, STEP_DB * np.exp(-pulses / STEP_PULSES), 0.0)
+    return final * 10 ** (deviation / 20)
+
+
+def alternating(final, count=30):
+    return final * 10 ** (np.resize([1.0, -1.0], count) / 20)
+
+
+def pulse_train(amplitudes, end_time=END_TIME):
+    """Knots of v_diff and of the supply current for the 60-pulse run."""
+    voltage_knots = [(0.0, 20e-3)]
+    current_knots = [(0.0, IDLE_CURRENT)]
+    for pulse, amplitude in enumerate(amplitudes, start=1):
+        start = (pulse - 0.5) * 1e-3
+        offset = 20e-3 + 0.3e-3 * pulse
+        ramp = 0.1 * amplitude
+
+        # dip ahead of the baseline window
+        voltage_knots += [(start - 45e-6, offset), (start - 35e-6, offset - 0.5 * amplitude), (start - 25e-6, offset)]
+
+        # baseline ramp, sampled unevenly
+        for before in (20e-6, 19.5e-6, 19e-6, 18.5e-6, 18e-6, 0.0):
+            voltage_knots.append((start - before, offset - ramp + ramp * before / 10e-6))
+
+        # pulse peaking in its tail, then a larger bump after the window
+        for after, fraction in ((10e-6, 0.2), (30e-6, 0.6), (54e-6, 1.0), (58e-6, 0.7),
+                                (70e-6, 0.5), (100e-6, 1.5), (150e-6, 0.2), (300e-6, 0.0)):
+            voltage_knots.append((start + after, offset + fraction * amplitude))
+
+        current_knots += [(start, IDLE_CURRENT), (start + 25e-6, IDLE_CURRENT + PULSE_CURRENT),
+                          (start + 50e-6, IDLE_CURRENT)]
+
+    for spike in SPIKE_TIMES:
+        current_knots += [(spike - 10e-6, IDLE_CURRENT), (spike, IDLE_CURRENT + SPIKE_CURRENT),
+                          (spike + 10e-6, IDLE_CURRENT)]
+
+    voltage_knots.append((END_TIME, voltage_knots[-1][1]))
+    current_knots.append((END_TIME, IDLE_CURRENT))
+    voltage_knots.sort()
+    current_knots.sort()
+
+    time = np.unique([knot[0] for knot in voltage_knots + current_knots])
+    time = time[time <= end_time]
+    v_diff = np.interp(time, *zip(*voltage_knots))
+    current = np.interp(time, *zip(*current_knots))
+    return time, v_diff, current
+
+
+def write_channel(path, first_segment, second_segment, end_time=END_TIME):
+    time, v_diff, current = pulse_train(np.concatenate([first_segment, second_segment]), end_time)
+    common = 0.6 + 0.05 * np.sin(2 * np.pi * time / 7e-3)
+    columns = [time, common + v_diff / 2, common - v_diff / 2, np.full_like(time, VDD), -current]
+    write_table(path, "time v(outp) v(outn) v(vdd) i(vdd)", np.column_stack(columns))
+
+
+# FREQUENCY RESPONSES
+
+def sweep(low_decade, high_decade, per_decade=40):
+    """Log sweep whose points miss 1 kHz, so the measurement has to interpolate."""
+    exponents = np.arange(low_decade * per_decade, high_decade * per_decade) + 0.37
+    return 10 ** (exponents / per_decade)
+
+
+def single_pole(frequency, resistance, pole):
+    return resistance / (1 + 1j * frequency / pole)
+
+
+def two_pole_loop(frequency, second_pole, dc_gain=LOOP_DC_GAIN):
+    return dc_gain / ((1 + 1j * frequency / LOOP_FIRST_POLE) * (1 + 1j * frequency / second_pole))
+
+
+def write_tia_ac(path, bottom_pole, top_pole, top_sign=1.0):
+    frequency = sweep(1, 7)
+    zt_top_ohm = ZT_BOTTOM_OHM * 10 ** (-RANGE_DB / 20)
+    write_complex(path, "frequency zt_bottom zt_top", [
+        frequency,
+        single_pole(frequency, ZT_BOTTOM_OHM, bottom_pole),
+        top_sign * single_pole(frequency, zt_top_ohm, top_pole)])
+
+
+def write_tia_loop(path, loops):
+    frequency = sweep(0, 8)
+    write_complex(path, "frequency t1 t2 t3 t4 t5", [frequency, *loops(frequency)])
+
+
+# WRITING
+
+def write_table(path, header, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = "\n".join(" ".join(f"{value:.10e}" for value in row) for row in data)
+    path.write_text(f"{MARK}\n{header}\n{rows}\n")
+
+
+def write_complex(path, header, vectors):
+    pairs = [part for vector in vectors for part in (np.real(vector), np.imag(vector))]
+    write_table(path, header, np.column_stack(pairs))
+
+
+def write_bad(name, lines, newline=True):
+    path = HERE / "bad" / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([MARK, *lines]) + ("\n" if newline else ""))
+
+
+def main():
+    write_channel(HERE / "nominal" / "channel.txt", ringing(140e-3), exponential(160e-3))
+    write_channel(HERE / "reversed" / "channel.txt", exponential(160e-3), ringing(140e-3))
+    write_channel(HERE / "unsettled" / "channel.txt", ringing(140e-3), alternating(150e-3))
+    write_channel(HERE / "short_run" / "channel.txt", ringing(140e-3), exponential(160e-3), end_time=45e-3)
+
+    write_tia_ac(HERE / "nominal" / "tia_ac.txt", 60e3, 150e3)
+    write_tia_ac(HERE / "reversed" / "tia_ac.txt", 150e3, 60e3)
+    write_tia_ac(HERE / "inverted" / "tia_ac.txt", 60e3, 150e3, top_sign=-1.0)
+    write_tia_ac(HERE / "flat" / "tia_ac.txt", 60e3, 80e6)
+
+    write_tia_loop(HERE / "nominal" / "tia_loop.txt",
+                   lambda frequency: [two_pole_loop(frequency, pole) for pole in LOOP_SECOND_POLES])
+    write_tia_loop(HERE / "reversed" / "tia_loop.txt",
+                   lambda frequency: [two_pole_loop(frequency, pole) for pole in LOOP_SECOND_POLES[::-1]])
+    write_tia_loop(HERE / "uncrossed" / "tia_loop.txt",
+                   lambda frequency: [two_pole_loop(frequency, pole, 0.5 if index == 2 else LOOP_DC_GAIN)
+                                      for index, pole in enumerate(LOOP_SECOND_POLES)])
+
+    header = "time v(outp) v(outn) v(vdd) i(vdd)"
+    rows = [f"{index * 1e-6:.6e} 0.61 0.59 1.2 -7e-06" for index in range(6)]
+    write_bad("text_token.txt", [header, *rows[:3], "3.000000e-06 0.61 n/a 1.2 -7e-06", *rows[4:]])
+    write_bad("nan.txt", [header, *rows[:3], "3.000000e-06 0.61 nan 1.2 -7e-06", *rows[4:]])
+    write_bad("short_row.txt", [header, *rows[:3], "3.000000e-06 0.61 0.59 1.2", *rows[4:]])
+    write_bad("truncated.txt", [header, *rows[:5], "5.000000e-06 0.61 0.5"], newline=False)
+    write_bad("header_only.txt", [header])
+    write_bad("decreasing.txt", [header, *rows[:3], "1.500000e-06 0.61 0.59 1.2 -7e-06", *rows[4:]])
+
+
+if __name__ == "__main__":
+    main()
