@@ -1,9 +1,4 @@
 output buffer differential gain and headroom review
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
 .param vcm=0.3
 .include cells/output_buffer.sp
 

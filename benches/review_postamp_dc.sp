@@ -1,9 +1,4 @@
 postamp dc transfer, gain and compression review
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
 .param vref=0.42
 .include cells/postamp.sp
 

@@ -4,39 +4,67 @@ xpb IBK IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u      
 xta ta IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 100 nA, signal pair
 xtb tb IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 100 nA, hold pair
 xtc tc IBK VDD VDD sg13_lv_pmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u            ; 50 nA, clamp pair
-xtr nref IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u           ; 100 nA for the bleed reference
+xtr nref IBK VDD VDD sg13_lv_pmos w=1u l=80u as=0.3p ad=0.3p ps=2.6u pd=2.6u          ; 10 nA for the bleed reference
+
+* LEVEL SHIFT OF THE HOLD PAIR
+xpf1 vpks IBK VDD VDD sg13_lv_pmos w=1u l=40u as=0.3p ad=0.3p ps=2.6u pd=2.6u         ; 20 nA
+xpf2 vzs IBK VDD VDD sg13_lv_pmos w=1u l=40u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xf1 VSS VPK vpks vpks sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u          ; matched followers lift VPK and VSS to the signal pair's level
+xf2 VSS VSS vzs vzs sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * DIFFERENCE PAIRS, ERROR = (POP - PON) - VPK
 xa1 nn POP sa1 ta sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; weak inversion, well on the tail
 xa2 np PON sa2 ta sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xra1 sa1 ta VSS rhigh w=0.5u l=600u b=0                                                 ; 2 MOhm degeneration, linear to about 200 mV
 xra2 sa2 ta VSS rhigh w=0.5u l=600u b=0
-xb1 np VPK sb1 tb sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; copy of the signal pair, so the balance is linear
-xb2 nn VSS sb2 tb sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xb1 np vpks sb1 tb sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; copy of the signal pair, so the balance is linear
+xb2 nn vzs sb2 tb sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xrb1 sb1 tb VSS rhigh w=0.5u l=600u b=0
 xrb2 sb2 tb VSS rhigh w=0.5u l=600u b=0
 
 * RECTIFIED ERROR CURRENT
-xdn nn nn VSS VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmn np nn VSS VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xdp np np VSS VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; low Vgs keeps the hold pair saturated; carries only a positive error
-xmc pc np VSS VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xpc pc pc VDD VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpo VPK pc VDD VDD sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u             ; four times the error into the hold capacitor, 5 us tracking
+xdn nn nn VSS VSS sg13_lv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; long for output resistance, np is a high-gain node
+xmn np nn VSS VSS sg13_lv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xq pc np ql VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u         ; on once np rises; short, so it leaks only pA with np at VSS
+* The charge current is limited to about 20 nA times four, 8 mV/us on the hold, because np swings far
+* on a large error and an unlimited charge overshoots the peak by tens of mV.
+xlim ql nref VSS VSS sg13_lv_nmos w=16u l=16u ng=16 as=4.8p ad=4.8p ps=34u pd=34u     ; sixteen units of the bleed reference, 20 nA
+xpc pc pc VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* The pull-up takes the first 0.6 nA of xq, so its leakage at ff, 70 C does not reach VPK.
+xnu1 pu nref nu VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u          ; two units of the bleed reference in series, 0.6 nA
+xnu2 nu nref VSS VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpud pu pu VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpu pc pu VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The output is narrow, because sg13_lv_pmos leaks about 30 pA/um at zero drive at ff, 70 C, and the
+* output's leakage into VPK must stay well under the bleed.
+xpo1 po pc VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u            ; four times the error into the hold capacitor, 400 nA at most
+xpo2 VPK pc po VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * HOLD CAPACITOR, BLEED AND RESET
 xch VPK VSS cap_cmim w=81.6u l=81.6u                                                   ; 10 pF
-xdr nref nref VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=42u pd=42u          ; wide reference for a small bleed
-xbl VPK nref VSS VSS sg13_lv_nmos w=0.15u l=40u as=0.05p ad=0.05p ps=1u pd=1u         ; 150 pA, about 10 % of 150 mV each period
-xrs VPK POR VSS VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u            ; reset while POR is high
+xdr nref nref VSS VSS sg13_lv_nmos w=8u l=16u ng=8 as=2.4p ad=2.4p ps=18u pd=18u       ; eight units of 1u/16u
+* The bleed is a stack of eight 1u/16u units against eight in parallel in xdr, so 1/64 of 10 nA
+* (156 pA, 16 mV a period on 10 pF) is set by matched units. A single narrow device does not hold the
+* ratio, because its threshold moves with width.
+xbl1 VPK nref b1 VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xbl2 b1 nref b2 VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xbl3 b2 nref b3 VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xbl4 b3 nref b4 VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xbl5 b4 nref b5 VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xbl6 b5 nref b6 VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xbl7 b6 nref b7 VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xbl8 b7 nref VSS VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* Every NMOS on VPK is 0.13 um long and narrow. At zero gate drive sg13_lv_nmos leaks about 0.1 nA/um
+* at tt and 3 nA/um at ff, 70 C for any L of 0.3 um or more, which would swamp the 156 pA bleed.
+xrs VPK POR VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; reset while POR is high
 
 * CLAMP AT ABOUT 1.3 VREF
 xc1 cq1 VPK tc tc sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; four times wider: n Ut ln 4, about 47 mV of offset
 xc2 cq2 VREF tc tc sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdc1 cq1 cq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmc1 cq2 cq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xdc2 cq2 cq2 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u           ; conducts once VPK passes the clamp
-xcs VPK cq2 VSS VSS sg13_lv_nmos w=10u l=4u ng=2 as=3p ad=3p ps=22u pd=22u            ; sinks ten times the clamp error
+xdc2 cq2 cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; conducts once VPK passes the clamp, matched to xcs
+xcs VPK cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; clamp sink, a few uA once cq2 rises
 
 * WIRE LOADS
 xw1 VPK VSS cparasitic c=5f

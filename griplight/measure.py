@@ -9,6 +9,7 @@ PULSE_PERIOD = 1e-3
 PEAK_WINDOW = 60e-6
 BASELINE_WINDOW = 20e-6
 SEGMENTS = ((1, 30, 0.0), (31, 60, 30e-3))  # first pulse, last pulse, start time
+STEP_SEGMENTS = ((1, 5, 0.0), (6, 25, 5e-3))
 FINAL_PULSES = 5
 SETTLE_BAND_DB = 0.5
 POWER_PULSES = (51, 60)
@@ -219,28 +220,43 @@ def phase_margin(frequency, loop_gain):
 
 # BENCH FIGURES
 
-def channel_figures(table):
+def segment_figures(table, segments):
+    """Final amplitude and settle time of each (first pulse, last pulse, start time) segment."""
     time = column(table, "time")
     v_diff = column(table, "v(outp)") - column(table, "v(outn)")
-    amplitudes = pulse_amplitudes(time, v_diff)
+    amplitudes = pulse_amplitudes(time, v_diff, segments[-1][1])
 
     finals = []
     settles = []
-    for first, last, segment_start in SEGMENTS:
+    for first, last, segment_start in segments:
         segment = amplitudes[first - 1:last]
         finals.append(final_amplitude(segment))
         settle = settle_time(segment, first, segment_start)
         settles.append(Figure(
             "settle_ms", None if settle is None else settle * 1e3,
             f"pulses {first} to {last} never stay within {SETTLE_BAND_DB} dB of their final amplitude"))
-    low, high = finals
+    return finals, settles
+
+
+def channel_figures(table):
+    (low, high), settles = segment_figures(table, SEGMENTS)
 
     if low > 0 and high > 0:
         ratio = Figure("amp_ratio_db", 20 * np.log10(high / low))
     else:
         ratio = Figure("amp_ratio_db", None, f"final amplitudes {low * 1e3:.4g} and {high * 1e3:.4g} mV are not both positive")
-    power = supply_power(time, column(table, "v(vdd)"), column(table, "i(vdd)"))
+    power = supply_power(column(table, "time"), column(table, "v(vdd)"), column(table, "i(vdd)"))
     return [Figure("out_pk_mv", high * 1e3), ratio, *settles, Figure("power_uw", power * 1e6)]
+
+
+def agc_mid_figures(table):
+    finals, settles = segment_figures(table, SEGMENTS)
+    return [*settles, *(Figure("segment_mv", final * 1e3) for final in finals)]
+
+
+def step_figures(table):
+    finals, settles = segment_figures(table, STEP_SEGMENTS)
+    return [settles[1], *(Figure("segment_mv", final * 1e3) for final in finals)]
 
 
 def tia_ac_figures(table):

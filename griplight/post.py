@@ -1,24 +1,32 @@
+import os
 import sys
 from pathlib import Path
 
-from griplight.measure import channel_figures, read_table, tia_ac_figures, tia_loop_figures
+from griplight.measure import (
+    agc_mid_figures, channel_figures, read_table, step_figures, tia_ac_figures, tia_loop_figures)
 
 BENCHES = {
-    "channel": (False, channel_figures),
-    "tia_ac": (True, tia_ac_figures),
-    "tia_loop": (True, tia_loop_figures),
+    "channel": ("pulses.txt", False, channel_figures),
+    "agc_mid": ("pulses.txt", False, agc_mid_figures),
+    "step": ("pulses.txt", False, step_figures),
+    "tia_ac": ("tia_ac.txt", True, tia_ac_figures),
+    "tia_loop": ("tia_loop.txt", True, tia_loop_figures),
 }
 
 
 def main(arguments):
-    if len(arguments) != 2 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m griplight.post {{{'|'.join(BENCHES)}}} DIR", file=sys.stderr)
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m griplight.post {{{'|'.join(BENCHES)}}} [DIR]", file=sys.stderr)
         return 2
-    bench, directory = arguments
-    is_complex, figures_of = BENCHES[bench]
+    bench = arguments[0]
+    directory = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print(f"{bench}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    file_name, is_complex, figures_of = BENCHES[bench]
 
     try:
-        figures = figures_of(read_table(Path(directory) / f"{bench}.txt", complex=is_complex))
+        figures = figures_of(read_table(Path(directory) / file_name, complex=is_complex))
     except ValueError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 2

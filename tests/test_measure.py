@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -13,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(CASES)]
 
 import make_cases  # noqa: E402
 from griplight.measure import (  # noqa: E402
-    bandwidth, channel_figures, gain_range, level_at, phase_margin, pulse_amplitudes, read_table,
+    agc_mid_figures, bandwidth, channel_figures, step_figures, gain_range, level_at, phase_margin, pulse_amplitudes, read_table,
     settle_pulse, settle_time, supply_power, tia_ac_figures, tia_loop_figures, window_mean)
 
 
@@ -50,7 +51,7 @@ def two_pole_margin(second_pole):
 
 @pytest.fixture(scope="module")
 def nominal_channel():
-    return read_table(CASES / "nominal" / "channel.txt")
+    return read_table(CASES / "nominal" / "pulses.txt")
 
 
 def test_pulse_amplitudes_match_design(nominal_channel):
@@ -103,7 +104,7 @@ def test_unsettled_segments_have_no_value():
 
 def test_channel_figures_in_both_orders(nominal_channel):
     nominal = figures_by_name(channel_figures(nominal_channel))
-    reversed_order = figures_by_name(channel_figures(read_table(CASES / "reversed" / "channel.txt")))
+    reversed_order = figures_by_name(channel_figures(read_table(CASES / "reversed" / "pulses.txt")))
     ratio_db = 20 * np.log10(160 / 140)
 
     assert nominal["out_pk_mv"] == [pytest.approx(160, rel=1e-9)]
@@ -113,6 +114,24 @@ def test_channel_figures_in_both_orders(nominal_channel):
     assert reversed_order["out_pk_mv"] == [pytest.approx(140, rel=1e-9)]
     assert reversed_order["amp_ratio_db"] == [pytest.approx(-ratio_db, abs=1e-9)]
     assert reversed_order["settle_ms"] == [pytest.approx(9.5, abs=1e-9), pytest.approx(8.5, abs=1e-9)]
+
+
+def test_agc_mid_figures_in_both_orders(nominal_channel):
+    nominal = figures_by_name(agc_mid_figures(nominal_channel))
+    reversed_order = figures_by_name(agc_mid_figures(read_table(CASES / "reversed" / "pulses.txt")))
+
+    assert nominal["settle_ms"] == [pytest.approx(8.5, abs=1e-9), pytest.approx(9.5, abs=1e-9)]
+    assert nominal["segment_mv"] == [pytest.approx(140, rel=1e-9), pytest.approx(160, rel=1e-9)]
+    assert reversed_order["settle_ms"] == [pytest.approx(9.5, abs=1e-9), pytest.approx(8.5, abs=1e-9)]
+    assert reversed_order["segment_mv"] == [pytest.approx(160, rel=1e-9), pytest.approx(140, rel=1e-9)]
+
+
+def test_step_counts_from_pulse_6():
+    step = figures_by_name(step_figures(read_table(CASES / "step" / "pulses.txt")))
+    assert step["settle_ms"] == [pytest.approx(9.5, abs=1e-9)]
+    final = 1e3 * np.mean(make_cases.exponential(160e-3, make_cases.STEP_SECOND)[-5:])
+    assert final > 160.5
+    assert step["segment_mv"] == [pytest.approx(140, rel=1e-9), pytest.approx(final, rel=1e-9)]
 
 
 # POWER
@@ -258,7 +277,7 @@ def test_complex_columns_pair_up(tmp_path):
     with pytest.raises(ValueError, match="4 columns, 2 expected"):
         read_table(tmp_path / "ac.txt")
     with pytest.raises(ValueError, match="10 expected"):
-        read_table(CASES / "nominal" / "channel.txt", complex=True)
+        read_table(CASES / "nominal" / "pulses.txt", complex=True)
 
     (tmp_path / "imaginary.txt").write_text("frequency zt\n10 1 1 -2\n20 0 3 4\n")
     with pytest.raises(ValueError, match="imaginary"):
@@ -293,6 +312,7 @@ def test_cli_prints_every_figure():
 
 @pytest.mark.parametrize("bench, case, count, missing", [
     ("channel", "unsettled", 4, "settle_ms"),
+    ("agc_mid", "unsettled", 3, "settle_ms"),
     ("tia_ac", "flat", 3, "bw_khz"),
     ("tia_loop", "uncrossed", 4, "pm_deg"),
 ])
@@ -304,10 +324,24 @@ def test_cli_figure_without_value_exits_1(bench, case, count, missing):
 
 
 def test_cli_read_errors_exit_2(tmp_path):
-    (tmp_path / "channel.txt").write_text((CASES / "bad" / "nan.txt").read_text())
+    (tmp_path / "pulses.txt").write_text((CASES / "bad" / "nan.txt").read_text())
     for bench, directory in (("channel", tmp_path), ("tia_ac", tmp_path), ("channel", CASES / "short_run"),
                              ("tia_ac", CASES / "inverted"), ("noise", CASES / "nominal")):
         result = run_post(bench, directory)
         assert result.returncode == 2, (bench, directory)
         assert result.stdout == ""
         assert result.stderr
+
+
+def test_cli_reads_the_run_folder_from_the_environment():
+    environment = {**os.environ, "SIGNOFF_DIR": str(CASES / "nominal")}
+    result = subprocess.run([sys.executable, "-m", "griplight.post", "channel"],
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    assert printed(result)[0] == ("out_pk_mv", 160)
+
+    environment.pop("SIGNOFF_DIR")
+    result = subprocess.run([sys.executable, "-m", "griplight.post", "channel"],
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR" in result.stderr

@@ -15,6 +15,9 @@ SPIKE_CURRENT = 200e-6
 SPIKE_TIMES = (50.3e-3, 60.7e-3)
 VDD = 1.2
 END_TIME = 61e-3
+STEP_FIRST = 5
+STEP_SECOND = 20
+STEP_END_TIME = 26e-3
 
 # AC DESIGN
 ZT_BOTTOM_OHM = 1e6
@@ -137,10 +140,12 @@ def write_bad(name, lines, newline=True):
 
 
 def main():
-    write_channel(HERE / "nominal" / "channel.txt", ringing(140e-3), exponential(160e-3))
-    write_channel(HERE / "reversed" / "channel.txt", exponential(160e-3), ringing(140e-3))
-    write_channel(HERE / "unsettled" / "channel.txt", ringing(140e-3), alternating(150e-3))
-    write_channel(HERE / "short_run" / "channel.txt", ringing(140e-3), exponential(160e-3), end_time=45e-3)
+    write_channel(HERE / "nominal" / "pulses.txt", ringing(140e-3), exponential(160e-3))
+    write_channel(HERE / "reversed" / "pulses.txt", exponential(160e-3), ringing(140e-3))
+    write_channel(HERE / "unsettled" / "pulses.txt", ringing(140e-3), alternating(150e-3))
+    write_channel(HERE / "short_run" / "pulses.txt", ringing(140e-3), exponential(160e-3), end_time=45e-3)
+    write_channel(HERE / "step" / "pulses.txt", np.full(STEP_FIRST, 140e-3), exponential(160e-3, STEP_SECOND),
+                  end_time=STEP_END_TIME)
 
     write_tia_ac(HERE / "nominal" / "tia_ac.txt", 60e3, 150e3)
     write_tia_ac(HERE / "reversed" / "tia_ac.txt", 150e3, 60e3)

@@ -1,0 +1,60 @@
+CONFIG := signoff/griplight.toml
+REVIEW := review/review.toml
+BENCH ?= channel
+CORNER ?= tt
+PYTHON ?= python3
+SETUP := build/.setup
+
+.PHONY: channel test bench signoff review review-step review-large-signal review-trim-switch \
+	review-postamp review-buffer review-trim-70c review-agc-mid review-loop review-integrator
+
+# SET-UP
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	mkdir -p build && touch $@
+
+# MAIN BENCH AND TESTS
+channel: $(SETUP)
+	signoff sim $(CONFIG) channel --corner tt
+
+test: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+
+# ONE BENCH AT ONE CORNER, AND THE WHOLE SIGN-OFF
+bench: $(SETUP)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: $(SETUP)
+	signoff run $(CONFIG)
+
+# REVIEW RUNS OUTSIDE CI
+review: review-step review-large-signal review-trim-switch review-postamp review-buffer \
+	review-trim-70c review-agc-mid review-loop review-integrator
+
+review-step: $(SETUP)
+	signoff sim $(REVIEW) step --corner slow_cold
+	signoff sim $(REVIEW) step --corner fast_hot_low
+
+review-large-signal: $(SETUP)
+	signoff sim $(REVIEW) review_tia_large_signal --corner slow_cold
+
+review-trim-switch: $(SETUP)
+	signoff sim $(REVIEW) review_trim_switch --corner slow_cold
+
+review-postamp: $(SETUP)
+	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_postamp_dc --corner $$corner || exit 1; done
+
+review-buffer: $(SETUP)
+	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_buffer_gain --corner $$corner || exit 1; done
+
+review-trim-70c: $(SETUP)
+	signoff sim $(REVIEW) tia_ac --corner tt_hot
+
+review-agc-mid: $(SETUP)
+	signoff sim $(REVIEW) agc_mid --corner fast_cold_low
+
+review-loop: $(SETUP)
+	signoff sim $(REVIEW) tia_loop --corner fast_cold_high
+
+review-integrator: $(SETUP)
+	for corner in tt slow_cold fast_hot fast_cold_low; do signoff sim $(REVIEW) review_integrator --corner $$corner || exit 1; done

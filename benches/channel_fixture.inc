@@ -1,0 +1,41 @@
+* CHANNEL FIXTURE
+* The including deck sets ipk1, count1, ipk2 and count2. Pulse k starts at (k - 0.5) ms, 50 us wide
+* with 1 us edges, count1 pulses of ipk1 and then count2 of ipk2. light_ac and supply_ac set the AC
+* stimulus, light for the trim search and the supply for rejection.
+.param light_ac=1 supply_ac=0
+
+* SUPPLY
+vdd vdd 0 dc {vdd} ac {supply_ac} pwl(0 0 10u {vdd})
+
+* PHOTODIODE
+* Light draws current out of IN. ilight carries the AC stimulus of the trim search.
+cpd in 0 10p
+iambient in 0 dc 50n
+ilight in 0 dc 0 ac {light_ac} pulse(0 {ipk1} 0.5m 1u 1u 49u 1m {count1})
+ilight2 in 0 dc 0 pulse(0 {ipk2} {(count1 + 0.5) * 1m} 1u 1u 49u 1m {count2})
+
+* REFERENCE AND TRIM
+.param code3=0 code2=0 code1=0 code0=0
+vvref vref_source 0 0.15
+rvref vref_source vref 10k
+vtrim3 trim3_source 0 dc {code3*vdd} pwl(0 0 10u {code3*vdd})
+vtrim2 trim2_source 0 dc {code2*vdd} pwl(0 0 10u {code2*vdd})
+vtrim1 trim1_source 0 dc {code1*vdd} pwl(0 0 10u {code1*vdd})
+vtrim0 trim0_source 0 dc {code0*vdd} pwl(0 0 10u {code0*vdd})
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+* ADC SAMPLING CAPACITORS
+cadcp outp 0 2p
+cadcn outn 0 2p
+
+xchan vdd 0 in outp outn vref trim3 trim2 trim1 trim0 channel
+
+btemper temper_probe 0 v=temper
+
+.control
+set trim_node = "xchan.tia_out"
+.endc
+.include trim_search.inc

@@ -1,0 +1,186 @@
+agc_integrator review: ends of VAGC against MT, transconductance, slopes and current
+.param vref=0.15
+.include cells/agc_integrator.sp
+
+* SUPPLIES
+* The cell has its own supply so its current can be read apart from the bench references.
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vddh vddh 0 {vdd}
+vddb vddb 0 {vdd}
+
+* IBA REFERENCE
+* A constant-gm multiplier with an rppd resistor gives a current proportional to absolute
+* temperature over rppd, 100 nA at tt. The cascode holds each mirror drain near the diode
+* voltage, because the halo-implanted NMOS loses about 25% over 0.6 V of drain swing.
+bptat ptat 0 v={0.01*(temper+273.15)/300.15}
+xrref ptat pref 0 rppd w=1u l=389u b=0
+vsense pref 0 0
+fref 0 nref vsense 1
+xnr nref nref 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+cnref nref 0 1p
+xn1 nc1 nref 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xn2 nc2 nref 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+vcasr casr 0 0.44
+xk1 iba_run casr nc1 0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xk2 iba_held casr nc2 0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+viba iba iba_run 0
+viba2 iba2 iba_held 0
+
+* INPUT NODE OF THE TIA
+* M1 and its cascode as in tia_core, loaded by 2.5 uA proportional to absolute temperature
+* over rhigh as the rhigh multiplier would supply it, with 50 nA of ambient through Rf.
+bload ptat2 0 v={0.1*(temper+273.15)/300.15}
+xrhi ptat2 phi 0 rhigh w=1u l=676.4u b=0
+vsense2 phi 0 0
+fload vddb tout vsense2 25
+fcas vddb ibc vsense2 1
+xm1 d1 in 0 0 sg13_lv_nmos w=12u l=4u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xmc tout vcas d1 0 sg13_lv_nmos w=6u l=1u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmc1 ibc ibc nc 0 sg13_lv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xrc nc 0 0 rhigh w=0.5u l=250u b=0
+vcas ibc vcas 0
+xrf tout in 0 rhigh w=0.5u l=340u b=0
+ipd in 0 50n
+
+* COPY OF MT
+* Gate on VAGC, source buffered from IN, 10 mV across.
+emts mts 0 in 0 1
+emtd mtd 0 in 0 1
+vmtd mtd2 mtd 10m
+xmt mtd2 vagc mts 0 sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* INPUTS
+* POR presets VAGC to the bottom before each slope run. VREF steps to 0.3 V once, to show
+* that the attack threshold is an offset above VREF.
+vrefs vrefs 0 pwl(0 {vref} 15m {vref} 15.01m 0.3 18m 0.3 18.01m {vref})
+rref vrefs vref 10k
+vpks vpks 0 pwl(0 0 1m 0 1.01m {0.8*vref} 4m {0.8*vref} 4.01m {vref} 7m {vref}
++ 7.01m {1.2*vref} 10m {1.2*vref} 10.01m 0 11m 0 11.01m {1.3*vref} 14m {1.3*vref}
++ 14.01m 0 15m 0 15.01m 0.345 18m 0.345 18.01m 0 19m 0 19.01m {1.3*vref} 34m {1.3*vref}
++ 34.01m {1.2*vref} 38m {1.2*vref} 38.01m {vref-0.045} 41m {vref-0.045} 41.01m 0)
+rpk vpks vpk 10k
+vpor pors 0 pwl(0 {vdd} 1m {vdd} 1.01m 0 10m 0 10.01m {vdd} 11m {vdd} 11.01m 0
++ 14m 0 14.01m {vdd} 15m {vdd} 15.01m 0 18m 0 18.01m {vdd} 19m {vdd} 19.01m 0)
+rpor pors por 10k
+
+xagc vdd 0 vpk vref por vagc iba agc_integrator
+
+* HELD COPY
+* VAGC held mid-range for the transconductance sweep and the capacitance.
+vpk2 vpk2 0 {vref}
+vhold vagc2 0 0.5 ac 1
+xagc2 vddh 0 vpk2 vref 0 vagc2 iba2 agc_integrator
+
+.control
+set num_threads=1
+set failed = 0
+tran 10u 58m
+
+* RUN
+let rmt = 0.01/(-i(vmtd))
+let supply = -i(vdd)
+foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb vbots vrail
+  let $name = -1e30
+end
+meas tran vpor find v(vagc) at=1m
+meas tran vbot avg v(vagc) from=3.5m to=4m
+meas tran rbot avg rmt from=3.5m to=4m
+meas tran inv avg v(in) from=3.5m to=4m
+meas tran inrv avg v(xagc.in_replica) from=3.5m to=4m
+meas tran isup avg supply from=5m to=7m
+meas tran iba avg i(viba) from=5m to=7m
+meas tran s12a find v(vagc) at=7.5m
+meas tran s12b find v(vagc) at=9.5m
+meas tran s13a find v(vagc) at=11.5m
+meas tran s13b find v(vagc) at=13.5m
+meas tran s45a find v(vagc) at=15.5m
+meas tran s45b find v(vagc) at=17.5m
+meas tran vtop avg v(vagc) from=33m to=34m
+meas tran rtop avg rmt from=33m to=34m
+meas tran vtopn avg v(vagc) from=37m to=38m
+meas tran sdna find v(vagc) at=39m
+meas tran sdnb find v(vagc) at=41m
+meas tran vbots avg v(vagc) from=57m to=58m
+meas tran vrail avg v(xagc.top) from=33m to=34m
+foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb vbots vrail
+  let check = $name
+  if check < -1e29
+    echo "ERROR: measure $name failed"
+    set failed = 1
+  end
+end
+let vagc_preset_v = vpor
+let vagc_bottom_v = vbot
+let vagc_top_v = vtop
+let vagc_top_120_v = vtopn
+let vagc_bottom_slewed_v = vbots
+let top_rail_margin_mv = (vrail - vtop)*1e3
+let rmt_bottom_mohm = rbot/1e6
+let rmt_top_kohm = rtop/1e3
+let in_replica_offset_mv = (inrv - inv)*1e3
+let supply_na = (isup - iba)*1e9
+let iba_na = iba*1e9
+let slope_120_mv_ms = (s12b - s12a)*1e3/2
+let slope_130_mv_ms = (s13b - s13a)*1e3/2
+let slope_vref300_mv_ms = (s45b - s45a)*1e3/2
+let slope_down_mv_ms = (sdnb - sdna)*1e3/2
+
+if $failed = 0
+  echo "vagc_bottom_v = $&vagc_bottom_v"
+  echo "vagc_top_v = $&vagc_top_v"
+  echo "vagc_top_120_v = $&vagc_top_120_v"
+  echo "vagc_preset_v = $&vagc_preset_v"
+  echo "vagc_bottom_slewed_v = $&vagc_bottom_slewed_v"
+  echo "top_rail_margin_mv = $&top_rail_margin_mv"
+  echo "rmt_bottom_mohm = $&rmt_bottom_mohm"
+  echo "rmt_top_kohm = $&rmt_top_kohm"
+  echo "in_replica_offset_mv = $&in_replica_offset_mv"
+  echo "slope_120_mv_ms = $&slope_120_mv_ms"
+  echo "slope_130_mv_ms = $&slope_130_mv_ms"
+  echo "slope_vref300_mv_ms = $&slope_vref300_mv_ms"
+  echo "slope_down_mv_ms = $&slope_down_mv_ms"
+  echo "supply_na = $&supply_na"
+  echo "iba_na = $&iba_na"
+end
+
+* HELD SWEEP
+dc vpk2 0.05 0.23 1m
+let iout = i(vhold)
+let gm = deriv(iout)
+foreach name gmz izero ineg ipos ioff
+  let $name = -1e30
+end
+meas dc gmz find gm at=0.15
+meas dc izero find iout at=0.15
+meas dc ineg find iout at=0.1
+meas dc ipos find iout at=0.18
+meas dc ioff when iout=0
+foreach name gmz izero ineg ipos ioff
+  let check = $name
+  if check < -1e29
+    echo "ERROR: measure $name failed"
+    set failed = 1
+  end
+end
+let gm_ns = gmz*1e9
+let linear_m50 = (ineg - izero)/(gmz*-0.05)
+let linear_p30 = (ipos - izero)/(gmz*0.03)
+let offset_mv = (ioff - 0.15)*1e3
+if $failed = 0
+  echo "gm_ns = $&gm_ns"
+  echo "linear_m50 = $&linear_m50"
+  echo "linear_p30 = $&linear_p30"
+  echo "offset_mv = $&offset_mv"
+end
+
+* CAPACITANCE
+ac lin 1 100 100
+let cint_pf = -imag(i(vhold))/(2*pi*100)*1e12
+let tau_ms = cint_pf/dc1.gm_ns
+if $failed = 0
+  echo "cint_pf = $&cint_pf"
+  echo "tau_ms = $&tau_ms"
+end
+
+.endc
+.end

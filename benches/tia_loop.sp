@@ -1,0 +1,211 @@
+tia_loop: return ratio of the tia_core loop at five AGC settings
+
+.param bit3=0 bit2=0 bit1=0 bit0=0
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+xbias vdd 0 por ibt ibc ibp ibk iba ibb bias
+xwpor por 0 cparasitic c=30f
+vibk vdd ibk 0
+vibb vdd ibb 0
+
+* PHOTODIODE
+cpd in 0 10p
+ipd in 0 dc 50n ac 1
+
+* TIA CORE WITH ITS POST AMPLIFIER LOAD
+* The loop is broken between TIA_OUT and FB. vbreak injects in series and ibreak in shunt.
+xtia vdd 0 in out fb vagc trim3 trim2 trim1 trim0 ibt ibc tia_core
+xpost vdd 0 out ref pop pon porl ibp postamp
+vbreak fb out dc 0 ac 0
+ibreak 0 out dc 0 ac 0
+
+* GAIN CONTROL VOLTAGE
+vagc vagc_source 0 0.5
+ragc vagc_source vagc 10k
+
+* AGC INTEGRATOR, READ AT EACH END OF ITS RANGE
+xagc vdd 0 vpk vref porl vagc_hold iba agc_integrator
+xwagc vagc_hold 0 cparasitic c=20f
+vpk vpk_source 0 0
+rpk vpk_source vpk 10k
+vref vref_source 0 150m
+rref vref_source vref 10k
+vpor por_source 0 0
+rpor por_source porl 1k
+
+* TRIM CODE
+vtrim3 trim3_source 0 {bit3*vdd}
+vtrim2 trim2_source 0 {bit2*vdd}
+vtrim1 trim1_source 0 {bit1*vdd}
+vtrim0 trim0_source 0 {bit0*vdd}
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+* TEMPERATURE PROBE
+btemp temp 0 v=temper
+
+.control
+set wr_singlescale
+set wr_vecnames
+set search_ok = 1
+
+* CORNER TEMPERATURE
+op
+let corner_temp = v(temp)
+set corner_temp = $&corner_temp
+
+* GAIN TRIM AT 27 C, VAGC AT THE BOTTOM
+set best_code = -1
+set best_error = 1e9
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let b3 = floor($code/8)
+  let b2 = floor($code/4) - 2*b3
+  let b1 = floor($code/2) - 4*b3 - 2*b2
+  let b0 = $code - 8*b3 - 4*b2 - 2*b1
+  alterparam bit3 = $&b3
+  alterparam bit2 = $&b2
+  alterparam bit1 = $&b1
+  alterparam bit0 = $&b0
+  reset
+  option temp=27
+  op
+  set pass_ok = 0
+  if abs(v(temp) - 27) lt 0.01
+    set pass_ok = 1
+  end
+  if $pass_ok = 0
+    echo "trim search did not run at 27 C"
+    set search_ok = 0
+  end
+  let search_temp = v(temp)
+  set search_temp = $&search_temp
+  let hold = v(vagc_hold)
+  alter vagc dc=$&hold
+  ac lin 1 1k 1k
+  let zt_error = abs(vdb(out) - 120)
+  if zt_error lt $best_error
+    set best_error = $&zt_error
+    set best_code = $code
+  end
+end
+if $best_code lt 0
+  set search_ok = 0
+end
+
+* CHOSEN CODE AT THE CORNER TEMPERATURE
+let b3 = floor($best_code/8)
+let b2 = floor($best_code/4) - 2*b3
+let b1 = floor($best_code/2) - 4*b3 - 2*b2
+let b0 = $best_code - 8*b3 - 4*b2 - 2*b1
+alterparam bit3 = $&b3
+alterparam bit2 = $&b2
+alterparam bit1 = $&b1
+alterparam bit0 = $&b0
+reset
+option temp=$corner_temp
+op
+set pass_ok = 0
+if abs(v(temp) - $corner_temp) lt 0.01
+  set pass_ok = 1
+end
+if $pass_ok = 0
+  echo "final analyses did not run at $corner_temp C"
+  set search_ok = 0
+end
+
+* ENDS OF THE RANGE
+let hold = v(vagc_hold)
+set vagc_bottom = $&hold
+alter vpk dc=0.5
+op
+let hold = v(vagc_hold)
+set vagc_top = $&hold
+alter vagc dc=$vagc_bottom
+ac lin 1 1k 1k
+let level = vdb(out)
+set zt_bottom_db = $&level
+alter vagc dc=$vagc_top
+ac lin 1 1k 1k
+let level = vdb(out)
+set zt_top_db = $&level
+
+* SETTINGS IN FOUR EQUAL STEPS OF ZT
+* Zt at 1 kHz falls monotonically with VAGC, so each level is interpolated between sweep points.
+let step_db = ($zt_bottom_db - $zt_top_db)/4
+set step_db = $&step_db
+set level_1 = 0
+set level_2 = 0
+set level_3 = 0
+set previous_v = $vagc_bottom
+set previous_db = $zt_bottom_db
+let sweep_step = ($vagc_top - $vagc_bottom)/40
+set sweep_step = $&sweep_step
+set point = 1
+repeat 40
+  let sweep_v = $vagc_bottom + $point*$sweep_step
+  set sweep_v = $&sweep_v
+  alter vagc dc=$sweep_v
+  ac lin 1 1k 1k
+  let level = vdb(out)
+  foreach k 1 2 3
+    let target = $zt_bottom_db - $k*$step_db
+    if ($previous_db ge target) & (level lt target)
+      let crossing = $previous_v + (target - $previous_db)*($sweep_v - $previous_v)/(level - $previous_db)
+      set level_$k = $&crossing
+    end
+  end
+  set previous_v = $sweep_v
+  set previous_db = $&level
+  let next = $point + 1
+  set point = $&next
+end
+set levels_ok = 0
+if ($level_1 gt 0) & ($level_2 gt 0) & ($level_3 gt 0)
+  set levels_ok = 1
+end
+if $levels_ok = 0
+  echo "VAGC levels for equal steps of Zt not found"
+  set search_ok = 0
+end
+
+* RETURN RATIO, TWO INJECTIONS AT EACH SETTING
+* Tv from the series source, Ti from the shunt source, combined as (Tv*Ti - 1)/(Tv + Ti + 2).
+alter @ipd[acmag]=0
+set setting = 1
+foreach vagc_level $vagc_bottom $level_1 $level_2 $level_3 $vagc_top
+  alter vagc dc=$vagc_level
+  alter @vbreak[acmag]=1
+  alter @ibreak[acmag]=0
+  ac dec 40 1 100meg
+  set voltage_plot = $curplot
+  alter @vbreak[acmag]=0
+  alter @ibreak[acmag]=1
+  ac dec 40 1 100meg
+  let t_voltage = -{$voltage_plot}.v(out)/{$voltage_plot}.v(fb)
+  let t_current = -1/i(vbreak) - 1
+  let t = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
+  set loop_plot_$setting = $curplot
+  echo "vagc_setting_v = $vagc_level"
+  let next = $setting + 1
+  set setting = $&next
+end
+
+* RESULTS
+let t1 = {$loop_plot_1}.t
+let t2 = {$loop_plot_2}.t
+let t3 = {$loop_plot_3}.t
+let t4 = {$loop_plot_4}.t
+let t5 = {$loop_plot_5}.t
+if $search_ok = 1
+  echo "trim_code = $best_code"
+  echo "trim_temp_c = $search_temp"
+  wrdata tia_loop.txt t1 t2 t3 t4 t5
+else
+  echo "trim search or VAGC settings failed, no figures written"
+end
+.endc
+
+.end
