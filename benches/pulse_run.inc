@@ -12,6 +12,7 @@ if temp_error gt 0.01
   quit 1
 end
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata pulses.txt v(outp) v(outn) v(vdd) i(vdd) v(xchan.tia_out) v(xchan.ref) v(xchan.vpk) v(xchan.vagc) v(xchan.por)
 .endc

@@ -1,6 +1,6 @@
 review_tia_large_signal: tia_core from 50 to 450 nA of light with VAGC at the top of its range
 
-.param bit3=0 bit2=0 bit1=0 bit0=0
+.param code3=0 code2=0 code1=0 code0=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -27,81 +27,32 @@ vpor por_source 0 0
 rpor por_source porl 1k
 
 * TRIM CODE
-vtrim3 trim3_source 0 {bit3*vdd}
-vtrim2 trim2_source 0 {bit2*vdd}
-vtrim1 trim1_source 0 {bit1*vdd}
-vtrim0 trim0_source 0 {bit0*vdd}
+vtrim3 trim3_source 0 {code3*vdd}
+vtrim2 trim2_source 0 {code2*vdd}
+vtrim1 trim1_source 0 {code1*vdd}
+vtrim0 trim0_source 0 {code0*vdd}
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
 * TEMPERATURE PROBE
-btemp temp 0 v=temper
+btemper temper_probe 0 v=temper
+
+.control
+set trim_node = "out"
+.endc
+.include trim_search.inc
 
 .control
 set search_ok = 1
 
-* CORNER TEMPERATURE
-op
-let corner_temp = v(temp)
-set corner_temp = $&corner_temp
-
-* GAIN TRIM AT 27 C, VAGC AT THE BOTTOM
-set best_code = -1
-set best_error = 1e9
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let b3 = floor($code/8)
-  let b2 = floor($code/4) - 2*b3
-  let b1 = floor($code/2) - 4*b3 - 2*b2
-  let b0 = $code - 8*b3 - 4*b2 - 2*b1
-  alterparam bit3 = $&b3
-  alterparam bit2 = $&b2
-  alterparam bit1 = $&b1
-  alterparam bit0 = $&b0
-  reset
-  option temp=27
-  op
-  set pass_ok = 0
-  if abs(v(temp) - 27) lt 0.01
-    set pass_ok = 1
-  end
-  if $pass_ok = 0
-    echo "trim search did not run at 27 C"
-    set search_ok = 0
-  end
-  let search_temp = v(temp)
-  set search_temp = $&search_temp
-  ac lin 1 1k 1k
-  let zt_error = abs(vdb(out) - 120)
-  if zt_error lt $best_error
-    set best_error = $&zt_error
-    set best_code = $code
-  end
+set bias_ok = 0
+if v(vdd) - v(ibt) gt 0.2
+  set bias_ok = 1
 end
-if $best_code lt 0
-  set search_ok = 0
-end
-
-* CHOSEN CODE AT THE CORNER TEMPERATURE, VAGC AT THE TOP
-let b3 = floor($best_code/8)
-let b2 = floor($best_code/4) - 2*b3
-let b1 = floor($best_code/2) - 4*b3 - 2*b2
-let b0 = $best_code - 8*b3 - 4*b2 - 2*b1
-alterparam bit3 = $&b3
-alterparam bit2 = $&b2
-alterparam bit1 = $&b1
-alterparam bit0 = $&b0
-reset
-option temp=$corner_temp
-alter vpk dc=0.5
-op
-set pass_ok = 0
-if abs(v(temp) - $corner_temp) lt 0.01
-  set pass_ok = 1
-end
-if $pass_ok = 0
-  echo "final analyses did not run at $corner_temp C"
+if $bias_ok = 0
+  echo "no current in IBT, the bias is not running"
   set search_ok = 0
 end
 
@@ -131,8 +82,6 @@ if (points gt 80) & (zt_large_kohm gt 0)
   set sweep_ok = 1
 end
 if ($search_ok = 1) & ($sweep_ok = 1)
-  echo "trim_code = $best_code"
-  echo "trim_temp_c = $search_temp"
   print vagc_top_v
   print out_peak_v
   print mt_vds_peak_v

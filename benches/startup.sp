@@ -26,98 +26,89 @@ save v(vdd) v(por) i(vt) i(vk) i(vpin)
 
 * Every figure is printed only after its measure has overwritten a sentinel, so a failed measure leaves the name missing.
 * The reference currents are also withheld unless the first stored point (uic stores none at t = 0) is unpowered.
+* start_us counts from the start of the 1 us ramp to the reference at 90 % of its final value. It is not
+* printed for the slow ramp, where the bias starts part-way up the ramp.
+* por_ms counts from the later of the two starts to the falling edge of POR. POR is compared with half of
+* the present VDD from 20 % of the supply on, since on the slow ramp it is released before VDD reaches half
+* its final value. It is withheld unless POR is still high when the later reference reaches 90 %.
 
-* FAST RAMP
-alterparam tramp = 1u
-reset
-tran 1u 4.5m 0 20u uic
-let start_ok = 1
-if abs(v(vdd)[0]) > 20m
-  let start_ok = 0
-end
-if abs(i(vt)[0]) > 10n
-  let start_ok = 0
-end
-if abs(i(vk)[0]) > 10n
-  let start_ok = 0
-end
-let mean_a = -1
-let mean_b = -1
-let mean_supply = -1
-let vdd_final = -1
-let time_90 = -1
-let time_por = -1
-meas tran mean_a avg i(vt) from=4m to=4.5m
-meas tran mean_b avg i(vk) from=4m to=4.5m
-meas tran mean_supply avg i(vpin) from=4m to=4.5m
-meas tran vdd_final avg v(vdd) from=4m to=4.5m
-let level_90 = 0.9 * vdd_final
-let level_half = 0.5 * vdd_final
-meas tran time_90 when v(vdd)=$&level_90 rise=1
-meas tran time_por when v(por)=$&level_half fall=1
-if mean_a > 0 & start_ok > 0
-  let value = mean_a * 1e9
-  echo "iref_na = $&value"
-end
-if mean_b > 0 & start_ok > 0
-  let value = mean_b * 1e9
-  echo "iref_na = $&value"
-end
-if mean_supply > 0
-  let value = mean_supply * 1e6
-  echo "bias_ua = $&value"
-end
-if time_90 > 0
-  if time_por > time_90
-    let value = (time_por - time_90) * 1e3
-    echo "por_ms = $&value"
+foreach ramp 1u 10m
+  alterparam tramp = $ramp
+  reset
+  let stop = $ramp + 4.5m
+  let settled = stop - 0.5m
+  tran 1u $&stop 0 20u uic
+
+* UNPOWERED START
+  let start_ok = 1
+  if abs(v(vdd)[0]) > 20m
+    let start_ok = 0
   end
-end
+  if abs(i(vt)[0]) > 10n
+    let start_ok = 0
+  end
+  if abs(i(vk)[0]) > 10n
+    let start_ok = 0
+  end
 
-* SLOW RAMP
-alterparam tramp = 10m
-reset
-tran 1u 14m 0 20u uic
-let start_ok = 1
-if abs(v(vdd)[0]) > 20m
-  let start_ok = 0
-end
-if abs(i(vt)[0]) > 10n
-  let start_ok = 0
-end
-if abs(i(vk)[0]) > 10n
-  let start_ok = 0
-end
-let mean_a = -1
-let mean_b = -1
-let mean_supply = -1
-let vdd_final = -1
-let time_90 = -1
-let time_por = -1
-meas tran mean_a avg i(vt) from=13.5m to=14m
-meas tran mean_b avg i(vk) from=13.5m to=14m
-meas tran mean_supply avg i(vpin) from=13.5m to=14m
-meas tran vdd_final avg v(vdd) from=13.5m to=14m
-let level_90 = 0.9 * vdd_final
-let level_half = 0.5 * vdd_final
-meas tran time_90 when v(vdd)=$&level_90 rise=1
-meas tran time_por when v(por)=$&level_half fall=1
-if mean_a > 0 & start_ok > 0
-  let value = mean_a * 1e9
-  echo "iref_na = $&value"
-end
-if mean_b > 0 & start_ok > 0
-  let value = mean_b * 1e9
-  echo "iref_na = $&value"
-end
-if mean_supply > 0
-  let value = mean_supply * 1e6
-  echo "bias_ua = $&value"
-end
-if time_90 > 0
-  if time_por > time_90
-    let value = (time_por - time_90) * 1e3
-    echo "por_ms = $&value"
+* FINAL VALUES
+  let mean_a = -1
+  let mean_b = -1
+  let mean_supply = -1
+  let vdd_final = -1
+  meas tran mean_a avg i(vt) from=$&settled to=$&stop
+  meas tran mean_b avg i(vk) from=$&settled to=$&stop
+  meas tran mean_supply avg i(vpin) from=$&settled to=$&stop
+  meas tran vdd_final avg v(vdd) from=$&settled to=$&stop
+
+* CROSSINGS
+  let level_20 = 0.2 * vdd_final
+  let por_margin = v(por) - 0.5 * v(vdd)
+  let level_a = 0.9 * mean_a
+  let level_b = 0.9 * mean_b
+  let time_a = -1
+  let time_b = -1
+  let time_20 = -1
+  meas tran time_20 when v(vdd)=$&level_20 rise=1
+  meas tran time_a when i(vt)=$&level_a rise=1
+  meas tran time_b when i(vk)=$&level_b rise=1
+
+* FIGURES
+  if mean_a > 0 & start_ok > 0
+    let value = mean_a * 1e9
+    echo "iref_na = $&value"
+  end
+  if mean_b > 0 & start_ok > 0
+    let value = mean_b * 1e9
+    echo "iref_na = $&value"
+  end
+  if mean_supply > 0
+    let value = mean_supply * 1e6
+    echo "bias_ua = $&value"
+  end
+  if stop lt 5.5e-3
+    if mean_a > 0 & time_a > 0
+      let value = time_a * 1e6
+      echo "start_us = $&value"
+    end
+    if mean_b > 0 & time_b > 0
+      let value = time_b * 1e6
+      echo "start_us = $&value"
+    end
+  end
+  if mean_a > 0 & mean_b > 0 & time_a > 0 & time_b > 0
+    let time_bias = time_a
+    if time_b > time_a
+      let time_bias = time_b
+    end
+    let por_high = -1
+    let time_por = -1
+    meas tran por_high find por_margin at=$&time_bias
+    meas tran time_por when por_margin=0 fall=1 td=$&time_20
+    if por_high > 0 & time_por > time_bias
+      let value = (time_por - time_bias) * 1e3
+      echo "por_ms = $&value"
+    end
   end
 end
 .endc

@@ -1,6 +1,6 @@
 tia_noise: input-referred current noise of tia_core at maximum gain
 
-.param bit3=0 bit2=0 bit1=0 bit0=0
+.param code3=0 code2=0 code1=0 code0=0
 * KLU gives wrong .noise results
 .options sparse
 
@@ -29,10 +29,10 @@ vpor por_source 0 0
 rpor por_source porl 1k
 
 * TRIM CODE
-vtrim3 trim3_source 0 {bit3*vdd}
-vtrim2 trim2_source 0 {bit2*vdd}
-vtrim1 trim1_source 0 {bit1*vdd}
-vtrim0 trim0_source 0 {bit0*vdd}
+vtrim3 trim3_source 0 {code3*vdd}
+vtrim2 trim2_source 0 {code2*vdd}
+vtrim1 trim1_source 0 {code1*vdd}
+vtrim0 trim0_source 0 {code0*vdd}
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
@@ -44,51 +44,15 @@ xrcheck rcheck 0 0 rhigh w=0.5u l=247u b=0
 icheck 0 rcheck dc 10n ac 1
 
 * TEMPERATURE PROBE
-btemp temp 0 v=temper
+btemper temper_probe 0 v=temper
+
+.control
+set trim_node = "out"
+.endc
+.include trim_search.inc
 
 .control
 set search_ok = 1
-
-* CORNER TEMPERATURE
-op
-let corner_temp = v(temp)
-set corner_temp = $&corner_temp
-
-* GAIN TRIM AT 27 C, VAGC AT THE BOTTOM
-set best_code = -1
-set best_error = 1e9
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let b3 = floor($code/8)
-  let b2 = floor($code/4) - 2*b3
-  let b1 = floor($code/2) - 4*b3 - 2*b2
-  let b0 = $code - 8*b3 - 4*b2 - 2*b1
-  alterparam bit3 = $&b3
-  alterparam bit2 = $&b2
-  alterparam bit1 = $&b1
-  alterparam bit0 = $&b0
-  reset
-  option temp=27
-  op
-  set pass_ok = 0
-  if abs(v(temp) - 27) lt 0.01
-    set pass_ok = 1
-  end
-  if $pass_ok = 0
-    echo "trim search did not run at 27 C"
-    set search_ok = 0
-  end
-  let search_temp = v(temp)
-  set search_temp = $&search_temp
-  ac lin 1 1k 1k
-  let zt_error = abs(vdb(out) - 120)
-  if zt_error lt $best_error
-    set best_error = $&zt_error
-    set best_code = $code
-  end
-end
-if $best_code lt 0
-  set search_ok = 0
-end
 
 * A dead or unbiased amplifier also reads low noise, so the trimmed gain must reach 120 dBOhm.
 set gain_ok = 0
@@ -99,28 +63,15 @@ if $gain_ok = 0
   echo "no trim code comes within 1 dB of 120 dBOhm"
   set search_ok = 0
 end
-
-* CHOSEN CODE AT THE CORNER TEMPERATURE
-let b3 = floor($best_code/8)
-let b2 = floor($best_code/4) - 2*b3
-let b1 = floor($best_code/2) - 4*b3 - 2*b2
-let b0 = $best_code - 8*b3 - 4*b2 - 2*b1
-alterparam bit3 = $&b3
-alterparam bit2 = $&b2
-alterparam bit1 = $&b1
-alterparam bit0 = $&b0
-reset
-option temp=$corner_temp
-op
-set pass_ok = 0
-if abs(v(temp) - $corner_temp) lt 0.01
-  set pass_ok = 1
+set bias_ok = 0
+if v(vdd) - v(ibt) gt 0.2
+  set bias_ok = 1
 end
-if $pass_ok = 0
-  echo "final analyses did not run at $corner_temp C"
+if $bias_ok = 0
+  echo "no current in IBT, the bias is not running"
   set search_ok = 0
 end
-let kelvin = v(temp) + 273.15
+let kelvin = v(temper_probe) + 273.15
 let check_ohm = v(rcheck)/10n
 let thermal_check = sqrt(4*boltz*kelvin/check_ohm)
 set thermal_check = $&thermal_check
@@ -149,8 +100,6 @@ end
 
 * RESULTS
 if $search_ok = 1
-  echo "trim_code = $best_code"
-  echo "trim_temp_c = $search_temp"
   echo "rhigh_noise_ratio = $rhigh_noise_ratio"
   echo "in_pa_rthz = $in_pa_rthz"
 else

@@ -110,7 +110,7 @@ xcint VAGC VSS cap_cmim w=195.8u l=195.8u    ; 57.5 pF, tau 2.3 ms with 25 nS
 xpor_inv_p por_b POR VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpor_inv_n por_b POR VSS VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpreset_switch preset por_b VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; on while POR is high
-xpreset_follow preset down_low VAGC VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u    ; pulls VAGC up to the bottom rail during POR, weak so it settles within a few mV
+xpreset_follow preset down_low VAGC VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u    ; matches the lower down diode, so POR leaves VAGC within 10 mV of the bottom rail
 
 * WIRE LOADS
 xw1 VAGC VSS cparasitic c=30f

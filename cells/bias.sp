@@ -14,16 +14,20 @@ xnab casc_a casc_a stack_a VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd
 xnas stack_a stack_a VSS VSS sg13_lv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u               ; quarter unit at quarter current, so the sinks see xna1's Vds
 
 * START-UP A
-* start_a rises with VDD through the capacitor and is cleared once the loop runs, so nothing flows afterwards.
-xcsa VDD start_a cap_cmim w=10u l=10u                                                              ; 150 fF
-xnsa pgate_a start_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u          ; short channel, so it leaks little once off
-xnda start_a casc_a VSS VSS sg13_lv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u                ; gate on the cascode bias, well above threshold, so start_a is held firmly
+* xnka sits on res_a like xna2, so it outruns the slave xpka below about half the final current and
+* loses above it. The kick is a ratio of like devices, so it holds at every corner and in DC.
+xpka sense_a pgate_a VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u           ; one sixteenth of xpa1
+xnka sense_a gate_a res_a VSS sg13_lv_nmos w=0.7u l=8u as=0.2p ad=0.2p ps=2u pd=2u                 ; 0.7/32 of xna2, crossover at 0.5 of the final current
+xpia kick_a sense_a VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnia kick_a sense_a VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnsa pgate_a kick_a gate_a VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u           ; bridges pgate_a to gate_a, short channel, so it leaks little once off
 
 * RPPD MULTIPLIER
 xnb1 gate_b gate_b VSS VSS sg13_lv_nmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xnb2 drain_b gate_b res_b VSS sg13_lv_nmos w=32u l=8u ng=8 as=9.6p ad=9.6p ps=68u pd=68u
 xnbc pgate_b casc_b drain_b VSS sg13_lv_nmos w=16u l=4u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
-xrb res_b VSS VSS rppd w=0.5u l=1280u b=0                                                          ; 620 kOhm in one bar, since joints between segments stalled the solver
+xrb1 res_b joint_b VSS rppd w=0.5u l=640u b=0                                                     ; 620 kOhm in two bars, since one 1280 um bar stalled the solver at the trip edge
+xrb2 joint_b VSS VSS rppd w=0.5u l=640u b=0
 xpb1 pgate_b pgate_b VDD VDD sg13_lv_pmos w=8u l=8u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xpb2 gate_b pgate_b VDD VDD sg13_lv_pmos w=8u l=8u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
@@ -33,9 +37,11 @@ xnbb casc_b casc_b stack_b VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd
 xnbs stack_b stack_b VSS VSS sg13_lv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * START-UP B
-xcsb VDD start_b cap_cmim w=10u l=10u
-xnsb pgate_b start_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xndb start_b casc_b VSS VSS sg13_lv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpkb sense_b pgate_b VDD VDD sg13_lv_pmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnkb sense_b gate_b res_b VSS sg13_lv_nmos w=0.7u l=8u as=0.2p ad=0.2p ps=2u pd=2u
+xpib kick_b sense_b VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnib kick_b sense_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xnsb pgate_b kick_b gate_b VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * OUTPUT SINKS, CASCODED
 xst ibt_s gate_a VSS VSS sg13_lv_nmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u                   ; copies xna1
@@ -52,53 +58,47 @@ xsa iba_s gate_b VSS VSS sg13_lv_nmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xca IBA casc_b iba_s VSS sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * POWER-ON DELAY
-* The delay's PMOS gates hang on their own diode, so their 2.5 pF stays off pgate_b.
-xnr pgate_r gate_b VSS VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u                  ; 10 nA
-xpr0 pgate_r pgate_r VDD VDD sg13_lv_pmos w=0.8u l=8u as=0.24p ad=0.24p ps=2.2u pd=2.2u            ; core density, so pgate_r matches pgate_b
-* While VDD rises faster than the charge current can follow, the clamp holds ramp about 0.27 V below VDD,
-* so the delay starts only once the supply has settled. The trip lies nUt ln 20 above the clamp level.
-xcr VSS ramp cap_cmim w=57.7u l=57.7u                                                              ; 5 pF, plates swapped so the model's series resistor sits on VSS
-xpr1 ramp pgate_r q1 VDD sg13_lv_pmos w=0.5u l=97u as=0.15p ad=0.15p ps=1.6u pd=1.6u               ; six in series, about 0.15 nA
-xpr2 q1 pgate_r q2 VDD sg13_lv_pmos w=0.5u l=97u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpr3 q2 pgate_r q3 VDD sg13_lv_pmos w=0.5u l=97u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpr4 q3 pgate_r q4 VDD sg13_lv_pmos w=0.5u l=97u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpr5 q4 pgate_r q5 VDD sg13_lv_pmos w=0.5u l=97u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpr6 q5 pgate_r VDD VDD sg13_lv_pmos w=0.5u l=97u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-* SUPPLY-RISE CLAMP
-xpc1 ramp ramp c1 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u                      ; ten in series, one fortieth of xpd
-xpc2 c1 ramp c2 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpc3 c2 ramp c3 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpc4 c3 ramp c4 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpc5 c4 ramp c5 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpc6 c5 ramp c6 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpc7 c6 ramp c7 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpc8 c7 ramp c8 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpc9 c8 ramp c9 VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpc10 c9 ramp VDD VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* ramp starts at VDD through the capacitor and is discharged by about 0.5 nA once the bias runs.
+* Every node of the delay rests in DC where a gmin homotopy puts it, so an op never crosses the trip.
+* The mirrors hang on their own diode, so their gate area and the trip edge stay off gate_b.
+xpr gate_r pgate_b VDD VDD sg13_lv_pmos w=1u l=32u as=0.3p ad=0.3p ps=2.6u pd=2.6u               ; 3 nA
+xnr gate_r gate_r VSS VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u                   ; unit device of every delay mirror
+xcr VDD ramp cap_cmim w=57.7u l=57.7u                                                              ; 5 pF, series resistor on VDD
+xnd1 ramp gate_r tail1 VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u                  ; six units in series, so ratios hold at every corner
+xnd2 tail1 gate_r tail2 VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnd3 tail2 gate_r tail3 VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnd4 tail3 gate_r tail4 VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnd5 tail4 gate_r tail5 VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnd6 tail5 gate_r VSS VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * TRIP
-xpd sense ramp VDD VDD sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xpm mirror pgate_r VDD VDD sg13_lv_pmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u             ; about 1 nA
-xnm mirror mirror VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xns sense mirror VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u                ; small gate, so the trip edge does not reach the references
+xpd tripped ramp VDD VDD sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u                     ; turns on 0.16 to 0.31 V below VDD
+xns tripped gate_r VSS VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * OUTPUT STAGES
-xpi0 feed pgate_r VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u                  ; limits the first stage to about 12 nA
-xpi1 hold sense feed VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xni1 hold sense VSS VSS sg13_lv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.3u pd=1.3u                  ; weak, so hold rises before sense reaches its slow tail
-xpi2 POR hold VDD VDD sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u                  ; drives about 60 fF in 1 us
-xni2 POR hold VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xpi1 hold tripped VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xni1 hold tripped feed VSS sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xni0 feed gate_r VSS VSS sg13_lv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u                   ; limits the first stage to 3 nA while tripped is slow
+xpi2 drive hold VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xni2 drive hold VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xpi3 POR drive VDD VDD sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u                 ; drives about 60 fF in 1 us
+xni3 POR drive VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * WIRE LOADS
 xw1 POR VSS cparasitic c=20f
 xw2 ramp VSS cparasitic c=5f
-xw3 sense VSS cparasitic c=2f
+xw3 tripped VSS cparasitic c=2f
 xw4 hold VSS cparasitic c=2f
-xw5 gate_a VSS cparasitic c=5f
-xw6 gate_b VSS cparasitic c=5f
-xw7 casc_a VSS cparasitic c=5f
-xw8 casc_b VSS cparasitic c=5f
-xw9 pgate_a VSS cparasitic c=3f
-xw10 pgate_b VSS cparasitic c=3f
+xw5 drive VSS cparasitic c=2f
+xw6 gate_r VSS cparasitic c=2f
+xw7 gate_a VSS cparasitic c=5f
+xw8 gate_b VSS cparasitic c=5f
+xw9 casc_a VSS cparasitic c=5f
+xw10 casc_b VSS cparasitic c=5f
+xw11 pgate_a VSS cparasitic c=3f
+xw12 pgate_b VSS cparasitic c=3f
+xw13 sense_a VSS cparasitic c=2f
+xw14 sense_b VSS cparasitic c=2f
+xw15 kick_a VSS cparasitic c=2f
+xw16 kick_b VSS cparasitic c=2f
 .ends

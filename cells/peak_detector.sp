@@ -25,6 +25,10 @@ xrb2 sb2 tb VSS rhigh w=0.5u l=600u b=0
 * RECTIFIED ERROR CURRENT
 xdn nn nn VSS VSS sg13_lv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; long for output resistance, np is a high-gain node
 xmn np nn VSS VSS sg13_lv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* A 0.6 nA sink holds np low at zero error, so the operating point has one clear state with the
+* rectifier off. It costs about 4 mV of tracking error.
+xoff1 np nref no VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xoff2 no nref VSS VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xq pc np ql VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u         ; on once np rises; short, so it leaks only pA with np at VSS
 * The charge current is limited to about 20 nA times four, 8 mV/us on the hold, because np swings far
 * on a large error and an unlimited charge overshoots the peak by tens of mV.

@@ -31,8 +31,9 @@ class Figure(NamedTuple):
 def read_table(path, complex=False):
     """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into a dict of arrays.
 
-    With complex=True every name owns a real and an imaginary column, and the
-    scale (first name) is returned as its real part.
+    With complex=True the table is what ngspice writes for complex vectors: the real scale (first
+    name) in one column, then every other name twice in the header and as a real and an imaginary
+    column in the data.
     """
     path = Path(path)
     if not path.is_file():
@@ -43,16 +44,23 @@ def read_table(path, complex=False):
     if not lines:
         raise ValueError(f"{path}: empty file")
 
-    names = [name.lower() for name in lines[0]]
-    if all(NUMBER.fullmatch(name) for name in names):
+    header = [name.lower() for name in lines[0]]
+    if all(NUMBER.fullmatch(name) for name in header):
         raise ValueError(f"{path}: first line is numbers, a header of vector names is expected")
+    if complex:
+        pairs = header[1:]
+        if len(pairs) % 2 or any(pairs[index] != pairs[index + 1] for index in range(0, len(pairs), 2)):
+            raise ValueError(f"{path}: header {header} does not give each complex vector twice after the scale")
+        names = [header[0], *pairs[0::2]]
+    else:
+        names = header
     if len(set(names)) != len(names):
         raise ValueError(f"{path}: repeated name in header {names}")
     rows = lines[1:]
     if not rows:
         raise ValueError(f"{path}: header but no data")
 
-    width = 2 * len(names) if complex else len(names)
+    width = len(header)
     for number, tokens in enumerate(rows, start=1):
         if len(tokens) != width:
             raise ValueError(f"{path}: data row {number} has {len(tokens)} columns, {width} expected")
@@ -61,17 +69,17 @@ def read_table(path, complex=False):
                 raise ValueError(f"{path}: data row {number} has the non-numeric token {token!r}")
     data = np.array(rows, dtype=float)
 
-    if complex:
-        data = data[:, 0::2] + 1j * data[:, 1::2]
-        if np.any(data[:, 0].imag != 0):
-            raise ValueError(f"{path}: scale {names[0]} has an imaginary part")
-    scale = data[:, 0].real
+    scale = data[:, 0]
     if np.any(np.diff(scale) <= 0):
         step = int(np.nonzero(np.diff(scale) <= 0)[0][0]) + 2
         raise ValueError(f"{path}: {names[0]} does not increase at data row {step}")
 
-    table = {name: data[:, index] for index, name in enumerate(names)}
-    table[names[0]] = scale
+    table = {names[0]: scale}
+    for index, name in enumerate(names[1:]):
+        if complex:
+            table[name] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+        else:
+            table[name] = data[:, 1 + index]
     return table
 
 

@@ -268,24 +268,24 @@ def test_missing_empty_and_headless_files_fail(tmp_path):
 
 
 def test_complex_columns_pair_up(tmp_path):
-    (tmp_path / "ac.txt").write_text("frequency zt\n10 0 1 -2\n20 0 3 4\n")
+    (tmp_path / "ac.txt").write_text("frequency zt zt\n10 1 -2\n20 3 4\n")
     table = read_table(tmp_path / "ac.txt", complex=True)
     assert table["frequency"] == pytest.approx([10, 20])
     assert not np.iscomplexobj(table["frequency"])
     assert table["zt"] == pytest.approx([1 - 2j, 3 + 4j])
 
-    with pytest.raises(ValueError, match="4 columns, 2 expected"):
+    with pytest.raises(ValueError, match="repeated name"):
         read_table(tmp_path / "ac.txt")
-    with pytest.raises(ValueError, match="10 expected"):
+    with pytest.raises(ValueError, match="twice after the scale"):
         read_table(CASES / "nominal" / "pulses.txt", complex=True)
 
-    (tmp_path / "imaginary.txt").write_text("frequency zt\n10 1 1 -2\n20 0 3 4\n")
-    with pytest.raises(ValueError, match="imaginary"):
-        read_table(tmp_path / "imaginary.txt", complex=True)
+    (tmp_path / "short.txt").write_text("frequency zt zt\n10 1 -2\n20 3\n")
+    with pytest.raises(ValueError, match="2 columns, 3 expected"):
+        read_table(tmp_path / "short.txt", complex=True)
 
 
 def test_missing_vector_fails(tmp_path):
-    (tmp_path / "ac.txt").write_text("frequency zt_bottom\n10 0 1 0\n20 0 1 0\n")
+    (tmp_path / "ac.txt").write_text("frequency zt_bottom zt_bottom\n10 1 0\n20 1 0\n")
     with pytest.raises(ValueError, match="zt_top"):
         tia_ac_figures(read_table(tmp_path / "ac.txt", complex=True))
 

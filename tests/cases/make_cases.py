@@ -129,8 +129,11 @@ def write_table(path, header, data):
 
 
 def write_complex(path, header, vectors):
-    pairs = [part for vector in vectors for part in (np.real(vector), np.imag(vector))]
-    write_table(path, header, np.column_stack(pairs))
+    """ngspice's form for complex vectors: the real scale once, then each vector as two columns."""
+    scale, *names = header.split()
+    pairs = [part for vector in vectors[1:] for part in (np.real(vector), np.imag(vector))]
+    doubled = " ".join(name for name in names for _ in (0, 1))
+    write_table(path, f"{scale} {doubled}", np.column_stack([np.real(vectors[0]), *pairs]))
 
 
 def write_bad(name, lines, newline=True):

@@ -1,0 +1,104 @@
+Design review of the channel plan
+=================================
+
+The plan was reviewed three times before and during the first transistor cut, from the
+specification and the plan alone. The findings below are the project's own record of them:
+the failing case, its severity, the fix, and the test or run that covers it, with the result that
+run recorded. Runs named ``make review-*`` lie outside CI and their results are recorded here as
+they came out, failures too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and recorded result
+   * - R1
+     - After the 40 to 400 nA step VAGC had to cross 0.5 to 0.8 V where MT conducts nothing, and
+       a 2 % bleed released the saturated held peak only after about 27 ms, so agc_settle took
+       21 ms or more.
+     - Blocks agc_settle.
+     - VAGC's bottom and the POR preset come from a replica of MT at about 30 times Rf; the held
+       peak is clamped at about 1.3 VREF and bled by about 10 % a period.
+     - channel at every corner (agc_settle); ``make review-step`` at slow_cold and fast_hot_low.
+       RESULT_R1
+   * - R2
+     - MT had almost no gate drive at slow_cold, so the range fell short and MT left triode
+       before carrying the 450 nA peak.
+     - Blocks gain_range and agc_ratio at slow_cold.
+     - M1 is a long low-threshold device so IN sits at 0.25 to 0.40 V; MT is sized from the top
+       of VAGC at slow_cold.
+     - tia_ac at slow_cold (range_db); ``make review-large-signal``. RESULT_R2
+   * - R3
+     - The stability analysis left out the feedback network's load, found 50 degrees at 35 kOhm
+       and proposed a clamp that harmed the range.
+     - The wrong numbers drove a narrow MT.
+     - The loop is analysed with the feedback network's load; TIA_OUT carries little besides Cf.
+     - tia_loop at its five settings at every corner; ``make review-loop`` (ff, 0 C, 1.32 V, bcs
+       passives). RESULT_R3
+   * - R4
+     - Short-channel transmission gates need about 1.23 V of gate drive, so the trim switches
+       were 50 to 180 kOhm at slow_cold, and the trim range had no margin.
+     - Costs zt_max and bandwidth margin at slow_cold.
+     - Four binary rhigh segments bypassed by single NMOS switches with their gates at VDD,
+       and a code range beyond each resistor corner.
+     - tia_ac at every corner (trim_code, zt_max); ``make review-trim-switch``. RESULT_R4
+   * - R5
+     - The weak-inversion pair compressed the 40 nA pulse by about 10 % and NMOS followers lost
+       a quarter of the swing, leaving about 1 dB of margin on the output amplitude.
+     - Costs margin on function and agc_ratio.
+     - rhigh source degeneration in the post amplifier; PMOS followers in their own n-wells.
+     - ``make review-postamp`` and ``make review-buffer`` at the three corners; channel
+       (out_pk_mv, amp_ratio_db). RESULT_R5
+   * - R6
+     - ngspice's ``reset`` discards ``option temp``, so a trim searched after it runs at the
+       deck's temperature.
+     - Minor; no row fails but the trim's drift would be hidden.
+     - Each pass does ``alterparam``, ``reset``, then ``option temp=27``, and the bench fails if
+       ``temper`` does not read 27.
+     - Every bench that holds tia_core (trim_temp_c); ``make review-trim-70c``. RESULT_R6
+   * - R7
+     - The pulse-to-pulse loop gain peaks near 90 nA, where MT carries about 60 % of the
+       feedback current, and reaches 1.8 with a 1 ms integrator, so pulses alternate at
+       currents that no locked bench applies.
+     - Can leave the pulses alternating; puts agc_settle at slow_cold on its limit.
+     - Integrator time constant near 2.3 ms from an rppd-referenced current, and an attack
+       path near the clamp.
+     - agc_mid at the three corners in CI (the project's row agc_mid_settle);
+       ``make review-agc-mid`` at ff, 0 C, 1.08 V. RESULT_R7
+   * - R8
+     - Unlimited, the top of VAGC takes the transimpedance R - 1/gm to zero and past it, which
+       inflates range_db and spreads the five tia_loop settings.
+     - Distorts range_db and the tia_loop settings; threatens model agreement.
+     - A second replica of MT sets the top where MT is 50 to 70 kOhm at every corner.
+     - tia_ac at every corner (the measurement fails on an inverted transimpedance);
+       ``make review-integrator``. RESULT_R8
+   * - R9
+     - A higher clamp holds a stale peak that drives VAGC past regulation (5.9 dB low at
+       slow_cold with a 2 VREF clamp).
+     - Blocks agc_settle at slow_cold.
+     - The clamp stays at 1.3 VREF with a 10 % bleed; the attack path adds current only near
+       the clamp.
+     - channel at every corner; ``make review-step``. RESULT_R9
+   * - R10
+     - A 1 um MT cannot reach the top at slow_cold, and a wider MT raises the loop gain.
+     - Breaks the loop-gain budget of R7.
+     - MT of 2 um by 8 um; integrator and bleed currents from an rppd beta multiplier.
+     - tia_ac at slow_cold; agc_mid; startup (both reference currents). RESULT_R10
+   * - C1
+     - Second reading of the plan: at fast process, 0 C and 130 nA the loop gain from pulse to
+       pulse exceeds one, so the pulses alternate, and no bench applies mid-range currents.
+       The case held for the plan; it is the case of R7.
+     - As R7.
+     - As R7, with the agc_mid bench at 90 and 130 nA.
+     - As R7.
+   * - C2
+     - Second reading of the plan: with the top of VAGC unlimited the transimpedance nears zero
+       or inverts at fast_hot, while range_db still passes. The case held for the plan; it is
+       the case of R8.
+     - As R8.
+     - As R8, and tia_ac fails on an inverted transimpedance.
+     - As R8.
