@@ -37,7 +37,7 @@ foreach ramp 1u 10m
   reset
   let stop = $ramp + 4.5m
   let settled = stop - 0.5m
-  tran 1u $&stop 0 20u uic
+  tran 1u $&stop 0 5u uic
 
 * UNPOWERED START
   let start_ok = 1

@@ -35,3 +35,75 @@ the hold charges at 8 mV/us at most.
 The remaining droop after these fixes is 150 pA at tt, ss 0 C and ff 0 C, and 380 pA at ff, 70 C,
 where the NMOS leakage still adds to the bleed (a one-block .dc with the hold forced, 100 nA into
 IBK).
+
+## Bias
+
+**Uncascoded output sinks.** The 100 nA outputs rose 17 % as their pins moved from 0.55 to 1.0 V
+(drain-induced barrier lowering, even at L = 8 um), and the core moved 3.9 % over supply. Fix:
+NMOS cascodes biased from stacked diodes, so each sink sees the drain voltage of its reference.
+
+**Capacitor-armed start-up left the operating point undefined.** With the start-up coupled through
+a capacitor, the zero-current state of each multiplier was a valid DC solution, and every `op` of
+the whole channel failed gmin and source stepping and fell back to a transient operating point in
+a wrong state (VAGC at 34 mV, TIA_OUT at -0.15 V). Fix: each multiplier compares a 1/16 PMOS copy
+of its current with a small NMOS on its resistor node and injects current through a short NMOS
+while the current is under half its final value. It is valid in DC and draws 1 to 2 nA once the
+core runs. The POR chain was also redesigned so that no node of it crosses its trip during gmin
+stepping.
+
+**Start-up latched on.** The first DC start-up pulled the PMOS gate line to VSS, which starved the
+resistor branch and held itself on. Fix: the start-up device bridges the PMOS gate line to the NMOS
+gate line instead.
+
+**Solver stalls on gate_b.** A single 1280 um rppd bar made "timestep too small" stops at
+ss, 0 C, 1.08 V. An ideal resistor in its place removed them. Fix: two 640 um bars in series.
+
+**The planted start-up fault was not caught by the reference current.** Both multipliers also
+start from leakage of the low-threshold devices, so with the start-up device's gate on VSS the
+reference current still reaches its value, 27 us late at tt. Fix: the project's row startup_time
+(at most 10 us from the start of a 1 us ramp) states the start-up's real job.
+
+## TIA core
+
+**Trim switch gate tunnelling.** A 12 um by 2 um switch leaked about 28 nA through its gate at
+fast_hot, which pulled TIA_OUT below IN and made the transimpedance non-monotonic in the code.
+Fix: 4 um by 0.5 um switches, 2.9 nA of leakage and 1.14 to 1.40 kOhm at slow_cold.
+
+**Cascode reference too low.** M1's drain sat at 39 to 70 mV, so M1 left saturation at the fast
+corners. Fix: a longer rhigh in the cascode reference puts the drain at 0.08 to 0.105 V.
+
+**Trim range short at the bcs corner.** The kit's rhigh reads 1360 Ohm/sq on w - 0.08 um rather
+than w - 0.04 um (0.5 um by 46 um measures 149.3 kOhm), and the transimpedance is R - 1/gm with MT
+costing 0.3 to 0.6 dB at the bottom of VAGC. Fix: a base of 588 squares and segments of 282, 141,
+70 and 35 squares.
+
+## AGC integrator
+
+**Diode-connected bottom replica.** At fast_hot MT reaches 30 MOhm with its gate only 12 mV above
+IN, so a diode-connected replica is not saturated and reads a third of the current. Fix: the
+replica's gate is driven from its drain through a follower.
+
+**NMOS mirrors near 1 nA.** At 10 to 170 mV of Vgs, barrier lowering skewed mirror ratios by 1.2 to
+2.3 times and gave a -26 mV input offset at tt. Fix: 0.5 um by 32 um cascoded NMOS, and PMOS
+wherever possible.
+
+**Class-A output held short of the rails.** The standing current of the idle path kept VAGC 20 to
+70 mV from either end (MT at 12.6 MOhm at the bottom instead of 30). Fix: a class-AB split of the
+net current, resting near 0.1 nA.
+
+**NMOS attack switch leaked.** It passed 0.19 nA at 11 mV of gate voltage. Fix: a steering pair
+against VREF.
+
+**Stacked diode loads starved the input pair.** At slow_cold they sat at 0.4 V and left the pair
+20 mV of drain voltage. Fix: single diode loads, with the cascode gate from the sink bias stack.
+
+**Cascode bias at ff, 70 C.** The lower mirror device was left about Ut of drain voltage, so Gm fell
+to 17 nS and VAGC missed the top. Fix: a four times wider cascode device.
+
+## Channel operating point
+
+**The peak detector made the channel's operating point fail at slow_cold.** With POP equal to PON
+and VPK at zero the detector sits exactly at balance, so its high-gain error node has no defined
+level and the loop through the hold is closed in DC. gmin and source stepping failed and the
+supply-rejection run read 179 dB from a wrong state. Fix: a 0.6 nA sink on the error node holds the
+rectifier off at zero error, at a cost of about 2 mV of tracking error.
