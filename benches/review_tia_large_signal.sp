@@ -47,6 +47,10 @@ set trim_node = "out"
 .control
 set search_ok = 1
 
+* VAGC AT THE TOP
+alter vpk dc=0.5
+op
+
 set bias_ok = 0
 if v(vdd) - v(ibt) gt 0.2
   set bias_ok = 1

@@ -106,7 +106,7 @@ xattack_sink2 attack_drain sink_high attack_mid VSS sg13_lv_nmos w=0.6u l=32u as
 xattack_sink1 attack_mid sink_low VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * INTEGRATOR AND PRESET
-xcint VAGC VSS cap_cmim w=195.8u l=195.8u    ; 57.5 pF, tau 2.3 ms with 25 nS
+xcint VAGC VSS cap_cmim w=219u l=219u    ; 72 pF, tau 2.8 ms with 25 nS, so the loop gain from pulse to pulse stays under one at ff, 0 C
 xpor_inv_p por_b POR VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpor_inv_n por_b POR VSS VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpreset_switch preset por_b VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; on while POR is high
