@@ -60,7 +60,8 @@ xbl7 b6 nref b7 VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xbl8 b7 nref VSS VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * Every NMOS on VPK is 0.13 um long and narrow. At zero gate drive sg13_lv_nmos leaks about 0.1 nA/um
 * at tt and 3 nA/um at ff, 70 C for any L of 0.3 um or more, which would swamp the 156 pA bleed.
-xrs VPK POR VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; reset while POR is high
+xrs1 VPK POR rs VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; reset while POR is high; a stack of two leaks far less than one
+xrs2 rs POR VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * CLAMP AT ABOUT 1.3 VREF
 xc1 cq1 VPK tc tc sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; four times wider: n Ut ln 4, about 47 mV of offset
@@ -68,10 +69,13 @@ xc2 cq2 VREF tc tc sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdc1 cq1 cq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmc1 cq2 cq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdc2 cq2 cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; conducts once VPK passes the clamp, matched to xcs
-xcs VPK cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; clamp sink, a few uA once cq2 rises
+xcs1 VPK cq2 cs VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; clamp sink, stacked like the reset
+xcs2 cs cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * WIRE LOADS
 xw1 VPK VSS cparasitic c=5f
+xw4 rs VSS cparasitic c=2f
+xw5 cs VSS cparasitic c=2f
 xw2 POP VSS cparasitic c=5f
 xw3 PON VSS cparasitic c=5f
 .ends

@@ -31,35 +31,35 @@ they came out, failures too.
      - Blocks gain_range and agc_ratio at slow_cold.
      - M1 is a long low-threshold device so IN sits at 0.25 to 0.40 V; MT is sized from the top
        of VAGC at slow_cold.
-     - tia_ac at slow_cold (range_db); ``make review-large-signal``. RESULT_R2
+     - tia_ac at slow_cold (range_db); ``make review-large-signal``. The whole sign-off run of this landing gave range_db of 33.6 dB at slow_cold. The .dc at slow_cold with VAGC at its top (0.756 V) gave 22.7 kOhm small-signal, 18.6 kOhm large-signal at 450 nA (-1.7 dB), with MT in triode by 0.17 V of margin.
    * - R3
      - The stability analysis left out the feedback network's load, found 50 degrees at 35 kOhm
        and proposed a clamp that harmed the range.
      - The wrong numbers drove a narrow MT.
      - The loop is analysed with the feedback network's load; TIA_OUT carries little besides Cf.
      - tia_loop at its five settings at every corner; ``make review-loop`` (ff, 0 C, 1.32 V, bcs
-       passives). RESULT_R3
+       passives). Phase margin 87.7 to 95.7 degrees over the five settings at the three corners in the whole sign-off run, and 87.3 to 94.5 degrees at ff, 0 C, 1.32 V with bcs passives.
    * - R4
      - Short-channel transmission gates need about 1.23 V of gate drive, so the trim switches
        were 50 to 180 kOhm at slow_cold, and the trim range had no margin.
      - Costs zt_max and bandwidth margin at slow_cold.
      - Four binary rhigh segments bypassed by single NMOS switches with their gates at VDD,
        and a code range beyond each resistor corner.
-     - tia_ac at every corner (trim_code, zt_max); ``make review-trim-switch``. RESULT_R4
+     - tia_ac at every corner (trim_code, zt_max); ``make review-trim-switch``. Codes 10 (tt), 14 (slow_cold) and 3 (fast_hot), zt_max 119.0 to 120.7 dBOhm. One bypass switch at ss, 1.08 V, both terminals at 0.4 V: 1.14 kOhm at 0 C and 1.40 kOhm at 70 C, the largest.
    * - R5
      - The weak-inversion pair compressed the 40 nA pulse by about 10 % and NMOS followers lost
        a quarter of the swing, leaving about 1 dB of margin on the output amplitude.
      - Costs margin on function and agc_ratio.
      - rhigh source degeneration in the post amplifier; PMOS followers in their own n-wells.
      - ``make review-postamp`` and ``make review-buffer`` at the three corners; channel
-       (out_pk_mv, amp_ratio_db). RESULT_R5
+       (out_pk_mv, amp_ratio_db). Post amplifier gain 11.95 to 12.07 dB with 0.05 to 0.11 dB of compression at 37.5 mV of input; follower gain 0.997 at the three corners. out_pk_mv 156.4 to 177.8 mV and amp_ratio_db 0.54 to 1.64 dB in the whole sign-off run.
    * - R6
      - ngspice's ``reset`` discards ``option temp``, so a trim searched after it runs at the
        deck's temperature.
      - Minor; no row fails but the trim's drift would be hidden.
      - Each pass does ``alterparam``, ``reset``, then ``option temp=27``, and the bench fails if
        ``temper`` does not read 27.
-     - Every bench that holds tia_core (trim_temp_c); ``make review-trim-70c``. RESULT_R6
+     - Every bench that holds tia_core (trim_temp_c); ``make review-trim-70c``. tia_ac in a 70 C deck at tt read 27 C during the search and chose code 10, the same as at 27 C; zt_max there is 119.1 dBOhm.
    * - R7
      - The pulse-to-pulse loop gain peaks near 90 nA, where MT carries about 60 % of the
        feedback current, and reaches 1.8 with a 1 ms integrator, so pulses alternate at
@@ -75,7 +75,7 @@ they came out, failures too.
      - Distorts range_db and the tia_loop settings; threatens model agreement.
      - A second replica of MT sets the top where MT is 50 to 70 kOhm at every corner.
      - tia_ac at every corner (the measurement fails on an inverted transimpedance);
-       ``make review-integrator``. RESULT_R8
+       ``make review-integrator``. range_db 27.6 to 33.6 dB with the top in phase with the bottom at every corner. In the integrator's own bench MT reads 60.7, 61.6, 76.0 and 58.8 kOhm at the top (tt, slow_cold, fast_hot, ff 0 C 1.08 V), but the replica of IN sits 8 to 35 mV under IN, and in tia_core at slow_cold the top gives only 22.7 kOhm of transimpedance, so MT sits under the planned 50 kOhm there. The transimpedance stays positive and in phase. Listed as open in doc/failures.md.
    * - R9
      - A higher clamp holds a stale peak that drives VAGC past regulation (5.9 dB low at
        slow_cold with a 2 VREF clamp).
@@ -87,7 +87,7 @@ they came out, failures too.
      - A 1 um MT cannot reach the top at slow_cold, and a wider MT raises the loop gain.
      - Breaks the loop-gain budget of R7.
      - MT of 2 um by 8 um; integrator and bleed currents from an rppd beta multiplier.
-     - tia_ac at slow_cold; agc_mid; startup (both reference currents). RESULT_R10
+     - tia_ac at slow_cold; agc_mid; startup (both reference currents). tia_ac at slow_cold: top of VAGC 0.756 V, 0.32 V under 1.08 V, range 33.6 dB. startup printed both references: 66.0 and 81.6 nA at slow_cold, 97.4 and 98.1 nA at tt, 170.6 and 125.3 nA at fast_hot.
    * - C1
      - Second reading of the plan: at fast process, 0 C and 130 nA the loop gain from pulse to
        pulse exceeds one, so the pulses alternate, and no bench applies mid-range currents.

@@ -36,6 +36,14 @@ The remaining droop after these fixes is 150 pA at tt, ss 0 C and ff 0 C, and 38
 where the NMOS leakage still adds to the bleed (a one-block .dc with the hold forced, 100 nA into
 IBK).
 
+**The droop at ff, 70 C slowed the step at low supply.** With 72 pF in the integrator the step run
+at ff, 70 C, 1.08 V did not settle within 20 pulses, because the held peak lost 58 mV a period and sat
+near VREF for most of each period, so neither the linear path nor the attack path had much error to
+act on. Fix: the reset and the clamp sink are each a stack of two 0.3 um by 0.13 um devices, which
+takes the droop at ff, 70 C from 420 to 250 pA in the one-block .dc. The first cut of the stacks
+stopped the fast_hot channel run with "timestep too small" at 0.8 ms, at the POR edge, until each
+middle node got its 2 fF wire load. The step run then settled in 12.5 ms.
+
 ## Bias
 
 **Uncascoded output sinks.** The 100 nA outputs rose 17 % as their pins moved from 0.55 to 1.0 V
@@ -107,3 +115,28 @@ and VPK at zero the detector sits exactly at balance, so its high-gain error nod
 level and the loop through the hold is closed in DC. gmin and source stepping failed and the
 supply-rejection run read 179 dB from a wrong state. Fix: a 0.6 nA sink on the error node holds the
 rectifier off at zero error, at a cost of about 2 mV of tracking error.
+
+## AGC loop
+
+**agc_mid limit-cycled at ff, 0 C, 1.08 V.** With 57.5 pF (tau 2.25 ms at tt, 1.8 ms at ff, 0 C)
+the 90 nA segment alternated with a slowly growing swing (150 to 171 mV) and the 130 nA segment
+settled into a five-period cycle between 90 and 200 mV: after each large pulse the held peak stayed
+above VREF for four periods while only the bleed brought it down, and VAGC overshot
+(`signoff sim review/review.toml agc_mid --corner fast_cold_low`). The three CI corners settled.
+Cause: the pulse-to-pulse loop gain at the steepest point exceeded one at the fastest crossing.
+Fix: 72 pF, so tau is about 2.8 ms at tt. The same run then settled in 4.5 and 9.5 ms, and the
+40 to 400 nA step at slow_cold took 15.5 ms instead of 14.5 ms.
+
+## Open
+
+- **Top of VAGC lower in MT resistance than planned.** The replica of IN in agc_integrator is fed
+  from the rppd reference while M1 is biased from rhigh, and it sits 8 to 35 mV under IN. In the
+  integrator's own bench MT reads 59 to 76 kOhm at the top, but tia_core at slow_cold gives only
+  22.7 kOhm of transimpedance there, so MT sits under 50 kOhm. The range (27.6 to 33.6 dB) and the
+  sign of the transimpedance hold; the model's agreement at the top setting is still to be shown.
+- **Input noise is 0.44 to 0.46 pA/rtHz**, under the 1 pA/rtHz limit but above the plan's 0.2. The
+  largest part is the noise of the IBT reference copied 25 times into TIA_OUT by the PMOS load.
+- **POR on a slow supply ramp.** With a 10 ms ramp the POR falls about 2 ms after the references
+  start, while VDD is still near 0.6 V, and at fast_hot on the 1 us ramp the delay is 0.8 ms.
+- **Mismatch at slow_cold.** In the 10 mismatch samples that `signoff sim` also runs at slow_cold,
+  one sample settled the step in 22.5 ms; no locked row judges settling with mismatch.
