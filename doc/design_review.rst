@@ -24,7 +24,7 @@ they came out, failures too.
      - VAGC's bottom and the POR preset come from a replica of MT at about 30 times Rf; the held
        peak is clamped at about 1.3 VREF and bled by about 10 % a period.
      - channel at every corner (agc_settle); ``make review-step`` at slow_cold and fast_hot_low.
-       RESULT_R1
+       The CI run of this landing settled the step in 11.5 ms (tt), 15.5 ms (slow_cold) and 11.5 ms (fast_hot). The step run settled pulses 6 to 25 in 14.5 ms at slow_cold and 12.5 ms at ff, 70 C, 1.08 V. The first of these runs failed to settle at ff, 70 C, 1.08 V with a 72 pF integrator before the droop of the held peak was cut (doc/failures.md).
    * - R2
      - MT had almost no gate drive at slow_cold, so the range fell short and MT left triode
        before carrying the 450 nA peak.
@@ -68,7 +68,7 @@ they came out, failures too.
      - Integrator time constant near 2.3 ms from an rppd-referenced current, and an attack
        path near the clamp.
      - agc_mid at the three corners in CI (the project's row agc_mid_settle);
-       ``make review-agc-mid`` at ff, 0 C, 1.08 V. RESULT_R7
+       ``make review-agc-mid`` at ff, 0 C, 1.08 V. agc_mid_settle 12.5 and 7.5 ms (tt), 16.5 and 10.5 ms (slow_cold), 10.5 and 2.5 ms (fast_hot) in the CI run. At ff, 0 C, 1.08 V the first run, with a 57.5 pF integrator, did not settle: the 90 nA segment alternated and the 130 nA segment held a five-period limit cycle. With 72 pF it settled in 8.5 and 13.5 ms.
    * - R8
      - Unlimited, the top of VAGC takes the transimpedance R - 1/gm to zero and past it, which
        inflates range_db and spreads the five tia_loop settings.
@@ -82,7 +82,7 @@ they came out, failures too.
      - Blocks agc_settle at slow_cold.
      - The clamp stays at 1.3 VREF with a 10 % bleed; the attack path adds current only near
        the clamp.
-     - channel at every corner; ``make review-step``. RESULT_R9
+     - channel at every corner; ``make review-step``. Partly held. In the CI run at slow_cold the held peak stays above VREF for several periods after the saturated pulses, so VAGC overshoots and pulses 39 to 44 fall to 96 to 121 mV, up to 5.3 dB under the final 177 mV, before the segment settles at 15.5 ms. The step run at slow_cold shows the same dip and settles in 14.5 ms. Both stay inside the 20 ms limit.
    * - R10
      - A 1 um MT cannot reach the top at slow_cold, and a wider MT raises the loop gain.
      - Breaks the loop-gain budget of R7.

@@ -58,12 +58,13 @@ the device. `cells/channel.sp` wires them.
 
 ## Results
 
-The table below is the spec table of the run `signoff run signoff/griplight.toml` made on
-22 December 2026 on the tree of this landing, whose verdict was SIGNOFF OPEN. Every figure comes
-from the schematic netlists of `cells/` (no block is drawn yet), at the corners tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives), with 10
-fixed-seed mismatch samples where a row asks for them. zt_max, bandwidth and input noise are
-required on the extracted core, which does not exist yet, so they stand in `signoff/pending`.
+The table below is the spec table of `signoff run signoff/griplight.toml` as `.ci/run` ran it on
+a clean clone of this landing on 22 December 2026 (verdict SIGNOFF OPEN, 561 s of wall time on 8
+cores). Every figure comes from the schematic netlists of `cells/` (no block is drawn yet), at the
+corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C,
+bcs passives), with 10 fixed-seed mismatch samples at tt where a row asks for them. zt_max,
+bandwidth and input noise are required on the extracted core, which does not exist yet, so that
+item stands in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Range over runs | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -72,23 +73,23 @@ required on the extracted core, which does not exist yet, so they stand in `sign
 | bandwidth, both ends of the range | at least 40 kHz | 50.4 | slow_cold | 50.4 to 573 | schematic | met |
 | phase_margin, five AGC settings | at least 45 deg | 87.7 | tt | 87.7 to 95.7 | schematic | met |
 | input_noise at 10 kHz | at most 1 pA/rtHz | 0.465 | fast_hot | 0.436 to 0.465 | schematic | met |
-| function_typical, out_pk_mv | 106 to 212 mV | 166.4 | tt | | schematic | met |
-| function, out_pk_mv | 106 to 212 mV | 177.8 | slow_cold | 156.4 to 177.8 | schematic | met |
-| function_mismatch | 106 to 212 mV | 181.4 | tt sample 10 | 155.8 to 181.4 | schematic | met |
-| agc_ratio | -3 to 3 dB | 1.64 | fast_hot | 0.54 to 1.64 | schematic | met |
-| agc_ratio_mismatch | -3 to 3 dB | 1.48 | tt sample 10 | 0.11 to 1.48 | schematic | met |
-| agc_settle | at most 20 ms | 17.5 | fast_hot | 1.5 to 17.5 | schematic | met |
+| function_typical, out_pk_mv | 106 to 212 mV | 166.3 | tt | | schematic | met |
+| function, out_pk_mv | 106 to 212 mV | 177.8 | slow_cold | 148.9 to 177.8 | schematic | met |
+| function_mismatch | 106 to 212 mV | 176.4 | tt sample 4 | 155.5 to 176.4 | schematic | met |
+| agc_ratio | -3 to 3 dB | 1.25 | fast_hot | 0.54 to 1.25 | schematic | met |
+| agc_ratio_mismatch | -3 to 3 dB | 1.32 | tt sample 5 | 0.24 to 1.32 | schematic | met |
+| agc_settle | at most 20 ms | 15.5 | slow_cold | 1.5 to 15.5 | schematic | met |
 | power at 1.2 V | at most 12 uW | 6.73 | tt | | schematic | met |
 | startup, reference current | at least 10 nA | 66.0 | slow_cold | 66.0 to 170.6 | schematic | met |
 | model_agreement | at most 1 dB | | | | | not built (pending) |
 | distortion (stretch) | at most -40 dBc | | | | | not built |
 | supply_rejection (stretch) | at least 40 dB | 42.9 | slow_cold | 42.9 to 45.5 | schematic | met |
-| agc_mid_settle (project row) | at most 20 ms | 15.5 | slow_cold | 3.5 to 15.5 | schematic | met |
+| agc_mid_settle (project row) | at most 20 ms | 16.5 | slow_cold | 2.5 to 16.5 | schematic | met |
 | startup_time (project row) | at most 10 us | 5.37 | slow_cold | 0.65 to 5.37 | schematic | met |
 
 Both planted faults (Cf entered as 25 pF, failing bandwidth; the start-up device's gate left on
-VSS, failing startup_time) were caught in the same run. One 60-pulse channel run, trim search
-included, takes about 126 s of CPU time at tt.
+VSS, failing startup_time) were caught in the same run. One 60-pulse channel run at tt, its trim
+search included, took 145 s of CPU time in a single-threaded ngspice run of the same deck.
 
 ## Running it
 
