@@ -24,7 +24,7 @@ they came out, failures too.
      - VAGC's bottom and the POR preset come from a replica of MT at about 30 times Rf; the held
        peak is clamped at about 1.3 VREF and bled by about 10 % a period.
      - channel at every corner (agc_settle); ``make review-step`` at slow_cold and fast_hot_low.
-       The CI run of this landing settled the step in 11.5 ms (tt), 15.5 ms (slow_cold) and 11.5 ms (fast_hot). The step run settled pulses 6 to 25 in 14.5 ms at slow_cold and 12.5 ms at ff, 70 C, 1.08 V. The first of these runs failed to settle at ff, 70 C, 1.08 V with a 72 pF integrator before the droop of the held peak was cut (doc/failures.md).
+       The CI run of this landing settled the step in 11.5 ms (tt), 15.5 ms (slow_cold) and 11.5 ms (fast_hot). The step run settled pulses 6 to 25 in 14.5 ms at slow_cold and 12.5 ms at ff, 70 C, 1.08 V. The first of these runs failed to settle at ff, 70 C, 1.08 V with a 72 pF integrator before the droop of the held peak was cut (see the design failure notes).
    * - R2
      - MT had almost no gate drive at slow_cold, so the range fell short and MT left triode
        before carrying the 450 nA peak.
@@ -75,7 +75,7 @@ they came out, failures too.
      - Distorts range_db and the tia_loop settings; threatens model agreement.
      - A second replica of MT sets the top where MT is 50 to 70 kOhm at every corner.
      - tia_ac at every corner (the measurement fails on an inverted transimpedance);
-       ``make review-integrator``. range_db 27.6 to 33.6 dB with the top in phase with the bottom at every corner. In the integrator's own bench MT reads 60.7, 61.6, 76.0 and 58.8 kOhm at the top (tt, slow_cold, fast_hot, ff 0 C 1.08 V), but the replica of IN sits 8 to 35 mV under IN, and in tia_core at slow_cold the top gives only 22.7 kOhm of transimpedance, so MT sits under the planned 50 kOhm there. The transimpedance stays positive and in phase. Listed as open in doc/failures.md.
+       ``make review-integrator``. range_db 27.6 to 33.6 dB with the top in phase with the bottom at every corner. In the integrator's own bench MT reads 60.7, 61.6, 76.0 and 58.8 kOhm at the top (tt, slow_cold, fast_hot, ff 0 C 1.08 V), but the replica of IN sits 8 to 35 mV under IN, and in tia_core at slow_cold the top gives only 22.7 kOhm of transimpedance, so MT sits under the planned 50 kOhm there. The transimpedance stays positive and in phase. Listed as open in the design failure notes.
    * - R9
      - A higher clamp holds a stale peak that drives VAGC past regulation (5.9 dB low at
        slow_cold with a 2 VREF clamp).
