@@ -59,7 +59,7 @@ the device. `cells/channel.sp` wires them.
 ## Results
 
 The table below is the spec table of `signoff run signoff/griplight.toml` as `.ci/run` ran it on
-a clean clone of this landing on 22 December 2026 (verdict SIGNOFF OPEN, 561 s of wall time on 8
+a clean clone of this landing on 22 December 2026 (verdict SIGNOFF OPEN, 456 s of wall time on 8
 cores). Every figure comes from the schematic netlists of `cells/` (no block is drawn yet), at the
 corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C,
 bcs passives), with 10 fixed-seed mismatch samples at tt where a row asks for them. zt_max,
