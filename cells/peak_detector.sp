@@ -26,7 +26,7 @@ xrb2 sb2 tb VSS rhigh w=0.5u l=600u b=0
 xdn nn nn VSS VSS sg13_lv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; long for output resistance, np is a high-gain node
 xmn np nn VSS VSS sg13_lv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * A 0.6 nA sink holds np low at zero error, so the operating point has one clear state with the
-* rectifier off. It costs about 4 mV of tracking error.
+* rectifier off. It costs about 2 mV of tracking error.
 xoff1 np nref no VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xoff2 no nref VSS VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xq pc np ql VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u         ; on once np rises; short, so it leaks only pA with np at VSS
@@ -41,7 +41,7 @@ xpud pu pu VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpu pc pu VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * The output is narrow, because sg13_lv_pmos leaks about 30 pA/um at zero drive at ff, 70 C, and the
 * output's leakage into VPK must stay well under the bleed.
-xpo1 po pc VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u            ; four times the error into the hold capacitor, 400 nA at most
+xpo1 po pc VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u            ; four times the error into the hold capacitor, 80 nA at most with xlim
 xpo2 VPK pc po VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * HOLD CAPACITOR, BLEED AND RESET
