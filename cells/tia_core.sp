@@ -4,12 +4,17 @@ xm1 d1 IN VSS VSS sg13_lv_nmos w=12u l=4u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u
 xmc TIA_OUT vcas d1 VSS sg13_lv_nmos w=6u l=1u ng=6 as=1.8p ad=1.8p ps=14u pd=14u       ; six 1u/1u units
 
 * PMOS LOAD AND REFERENCE
-xlink IBC IBT VSS rppd w=0.5u l=2u b=0                                                ; joins both references into one diode
-xmpd IBT IBT VDD VDD sg13_lv_pmos w=2u l=4u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u        ; two 1u/4u units for IBT and IBC
-xrfil IBT pgate VSS rhigh w=0.5u l=6000u b=0                                           ; 19 MOhm
+* The load's gate is filtered, so the bias core's noise is not copied 25 times into TIA_OUT. Two
+* leakage paths would carry the supply through xrfil onto the filtered gate: the resistor's own body,
+* so xrfil lies in an n-well tied to VDD, and the load's gate tunnelling, so the load is cascoded to
+* hold its gate-drain voltage.
+xmpd IBT IBT VDD VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u           ; reference diode, one 1u/4u unit
+xrfil IBT pgate VDD rhigh w=0.5u l=6000u b=0                                           ; 19 MOhm
 xcfil pgate VDD cap_cmim w=82u l=82u                                                  ; 10 pF, 0.8 kHz with xrfil
-xmpl TIA_OUT pgate VDD VDD sg13_lv_pmos w=25u l=4u ng=25 as=7.5p ad=7.5p ps=65u pd=65u  ; 25 units, 2.5 uA
+xmpl ld pgate VDD VDD sg13_lv_pmos w=25u l=4u ng=25 as=7.5p ad=7.5p ps=65u pd=65u       ; 25 units, 2.5 uA
+xmpc TIA_OUT IBC ld VDD sg13_lv_pmos w=25u l=1u ng=5 as=7.5p ad=7.5p ps=35u pd=35u        ; load cascode
 xmcm vcas pgate VDD VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u         ; one unit, 100 nA into the cascode replica
+xpcd IBC IBC VDD VDD sg13_lv_pmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u       ; a 1600th of xmpc's density, so the load keeps about 0.15 V
 
 * CASCODE GATE
 xmc1 vcas vcas nc1 VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u     ; four units in series, a 24th of xmc
