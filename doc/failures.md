@@ -85,6 +85,24 @@ than w - 0.04 um (0.5 um by 46 um measures 149.3 kOhm), and the transimpedance i
 costing 0.3 to 0.6 dB at the bottom of VAGC. Fix: a base of 588 squares and segments of 282, 141,
 70 and 35 squares.
 
+**Input noise twice its budget.** The first cut read 0.436 to 0.465 pA/rtHz at 10 kHz. In `.noise`
+with a per-device summary the three largest shares of the output noise power at tt were the rhigh
+multiplier's PMOS pair in the bias cell (21 % and 19 %) and the load diode xmpd (15 %). The 25-times
+load mirror copied the reference's noise into TIA_OUT. Fix: the load's gate is filtered by 19 MOhm of
+rhigh and 10 pF of MIM (0.8 kHz), and the cascode replica's 100 nA comes from one unit of the filtered
+mirror. Filtering IBT alone left 0.26 (tt) and 0.38 (fast_hot) pA/rtHz, because the bias core's noise
+still reached M1's drain through IBC and the cascode gate. A filter of half the resistor and half the
+capacitor left 0.28 pA/rtHz at fast_hot. The three largest shares are now Rf's base bar and its two
+longest segments, and one unit of the load mirror.
+
+**The filter took the supply rejection from 43 to 23 dB.** Two leakage paths carried VDD onto the
+filtered gate through 19 MOhm. The rhigh model's body terminal on VSS was one (41.7 to 43.5 dB with the body
+on VDD), and the load's gate tunnelling, whose current follows the load's gate-drain voltage, was
+the other. Fix: the filter resistor lies in an n-well tied to VDD, and the load has a PMOS cascode
+biased from IBC, which holds its drain to VDD. Rejection is now 53 to 55 dB at the three corners.
+The load's gate area was also cut from 400 to 100 um2 (25 units of 1 um by 4 um), since its 0.9 nA of
+tunnelling at ff, 70 C would drop 17 mV across the filter.
+
 ## AGC integrator
 
 **Diode-connected bottom replica.** At fast_hot MT reaches 30 MOhm with its gate only 12 mV above
