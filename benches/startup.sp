@@ -24,6 +24,7 @@ xlpor por 0 0 0 sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=12u pd=12u
 .control
 save v(vdd) v(por) i(vt) i(vk) i(vpin)
 
+* Measures write to /dev/null, so the log holds only the figures. Errors of a failed measure still reach stderr.
 * Every figure is printed only after its measure has overwritten a sentinel, so a failed measure leaves the name missing.
 * The reference currents are also withheld unless the first stored point (uic stores none at t = 0) is unpowered.
 * start_us counts from the start of the 1 us ramp to the reference at 90 % of its final value. It is not
@@ -56,10 +57,10 @@ foreach ramp 1u 10m
   let mean_b = -1
   let mean_supply = -1
   let vdd_final = -1
-  meas tran mean_a avg i(vt) from=$&settled to=$&stop
-  meas tran mean_b avg i(vk) from=$&settled to=$&stop
-  meas tran mean_supply avg i(vpin) from=$&settled to=$&stop
-  meas tran vdd_final avg v(vdd) from=$&settled to=$&stop
+  meas tran mean_a avg i(vt) from=$&settled to=$&stop > /dev/null
+  meas tran mean_b avg i(vk) from=$&settled to=$&stop > /dev/null
+  meas tran mean_supply avg i(vpin) from=$&settled to=$&stop > /dev/null
+  meas tran vdd_final avg v(vdd) from=$&settled to=$&stop > /dev/null
 
 * CROSSINGS
   let level_20 = 0.2 * vdd_final
@@ -69,9 +70,9 @@ foreach ramp 1u 10m
   let time_a = -1
   let time_b = -1
   let time_20 = -1
-  meas tran time_20 when v(vdd)=$&level_20 rise=1
-  meas tran time_a when i(vt)=$&level_a rise=1
-  meas tran time_b when i(vk)=$&level_b rise=1
+  meas tran time_20 when v(vdd)=$&level_20 rise=1 > /dev/null
+  meas tran time_a when i(vt)=$&level_a rise=1 > /dev/null
+  meas tran time_b when i(vk)=$&level_b rise=1 > /dev/null
 
 * FIGURES
   if mean_a > 0 & start_ok > 0
@@ -103,8 +104,8 @@ foreach ramp 1u 10m
     end
     let por_high = -1
     let time_por = -1
-    meas tran por_high find por_margin at=$&time_bias
-    meas tran time_por when por_margin=0 fall=1 td=$&time_20
+    meas tran por_high find por_margin at=$&time_bias > /dev/null
+    meas tran time_por when por_margin=0 fall=1 td=$&time_20 > /dev/null
     if por_high > 0 & time_por > time_bias
       let value = (time_por - time_bias) * 1e3
       echo "por_ms = $&value"

@@ -1,22 +1,10 @@
 tia_loop: return ratio of the tia_core loop at five AGC settings
 
-.param code3=0 code2=0 code1=0 code0=0
+.include tia_fixture.inc
 
-* SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-xbias vdd 0 por ibt ibc ibp ibk iba ibb bias
-xwpor por 0 cparasitic c=30f
-vibk vdd ibk 0
-vibb vdd ibb 0
-
-* PHOTODIODE
-cpd in 0 10p
-ipd in 0 dc 50n ac 1
-
-* TIA CORE WITH ITS POST AMPLIFIER LOAD
-* The loop is broken between TIA_OUT and FB. vbreak injects in series and ibreak in shunt.
+* TIA CORE, LOOP BROKEN BETWEEN TIA_OUT AND FB
+* vbreak injects in series and ibreak in shunt.
 xtia vdd 0 in out fb vagc trim3 trim2 trim1 trim0 ibt ibc tia_core
-xpost vdd 0 out ref pop pon porl ibp postamp
 vbreak fb out dc 0 ac 0
 ibreak 0 out dc 0 ac 0
 
@@ -31,30 +19,6 @@ rhold vagc_hold vagc {drive_agc*1e12 + (1 - drive_agc)*1}
 * AGC INTEGRATOR, READ AT EACH END OF ITS RANGE
 xagc vdd 0 vpk vref porl vagc_hold iba agc_integrator
 xwagc vagc_hold 0 cparasitic c=20f
-vpk vpk_source 0 0
-rpk vpk_source vpk 10k
-vref vref_source 0 150m
-rref vref_source vref 10k
-vpor por_source 0 0
-rpor por_source porl 1k
-
-* TRIM CODE
-vtrim3 trim3_source 0 {code3*vdd}
-vtrim2 trim2_source 0 {code2*vdd}
-vtrim1 trim1_source 0 {code1*vdd}
-vtrim0 trim0_source 0 {code0*vdd}
-rtrim3 trim3_source trim3 1k
-rtrim2 trim2_source trim2 1k
-rtrim1 trim1_source trim1 1k
-rtrim0 trim0_source trim0 1k
-
-* TEMPERATURE PROBE
-btemper temper_probe 0 v=temper
-
-.control
-set trim_node = "out"
-.endc
-.include trim_search.inc
 
 .control
 set wr_singlescale
