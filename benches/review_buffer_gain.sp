@@ -1,9 +1,12 @@
 output buffer differential gain and headroom review
 .param vcm=0.3
 .include cells/output_buffer.sp
+.include cells/bias.sp
 
-* SUPPLY
+* SUPPLIES
+* The bias cell has its own supply, so i(vdd) is the cell alone.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vddb vddb 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * INPUTS
 vcm cm 0 {vcm}
@@ -12,17 +15,13 @@ bpop pop 0 v=v(cm)+v(diff)/2
 bpon pon 0 v=v(cm)-v(diff)/2
 
 * REFERENCE CURRENT
-* A constant-gm bias gives a current proportional to absolute temperature over rhigh.
-bptat ptat 0 v={0.1*(temper+273.15)/300.15}
-xrref ptat pref 0 rhigh w=1u l=676.4u b=0
-vsense pref 0 0
-fref 0 nb vsense 1
-xmb1 nb nb 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmb2 nc nb 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* The cascode holds the mirror drain near the diode voltage, because the halo-implanted
-* NMOS loses about 25% of accuracy over 0.6 V of drain swing even at 10 um.
-vcas cas 0 0.44
-xmb3 nd cas nc 0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbias vddb 0 por ibt ibc ibp ibk iba nd bias
+xwpor por 0 cparasitic c=30f
+vibt vddb ibt 0
+vibc vddb ibc 0
+vibp vddb ibp 0
+vibk vddb ibk 0
+viba vddb iba 0
 vib ibb nd 0
 
 * ADC SAMPLING CAPACITORS
@@ -33,6 +32,13 @@ xbuf vdd 0 pop pon outp outn ibb output_buffer
 
 .control
 set num_threads=1
+
+* BIAS RUNNING
+op
+if v(vdd) - v(ibb) lt 0.2
+  echo "error: no current in IBB, the bias is not running"
+  quit 1
+end
 
 * SWEEP
 dc vdiff -0.2 0.2 1m

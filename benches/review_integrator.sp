@@ -1,6 +1,9 @@
 agc_integrator review: ends of VAGC against MT, transconductance, slopes and current
 .param vref=0.15
 .include cells/agc_integrator.sp
+.include cells/bias.sp
+.include cells/tia_core.sp
+.include cells/postamp.sp
 
 * SUPPLIES
 * The cell has its own supply so its current can be read apart from the bench references.
@@ -8,39 +11,24 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vddh vddh 0 {vdd}
 vddb vddb 0 {vdd}
 
-* IBA REFERENCE
-* A constant-gm multiplier with an rppd resistor gives a current proportional to absolute
-* temperature over rppd, 100 nA at tt. The cascode holds each mirror drain near the diode
-* voltage, because the halo-implanted NMOS loses about 25% over 0.6 V of drain swing.
-bptat ptat 0 v={0.01*(temper+273.15)/300.15}
-xrref ptat pref 0 rppd w=1u l=389u b=0
-vsense pref 0 0
-fref 0 nref vsense 1
-xnr nref nref 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-cnref nref 0 1p
-xn1 nc1 nref 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xn2 nc2 nref 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-vcasr casr 0 0.44
-xk1 iba_run casr nc1 0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xk2 iba_held casr nc2 0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* BIAS
+* The bias supply is steady from the operating point, because a run through the power-on trip near
+* 2 ms stalls the solver at this run's coarse steps. The run checks that IBA flows.
+* The held copy takes IBK, which comes from the same rppd multiplier as IBA through a like sink.
+xbias vddb 0 por_bias ibt ibc ibp iba_run ibk_run ibb bias
+xwpor por_bias 0 cparasitic c=30f
+vibb vddb ibb 0
 viba iba iba_run 0
-viba2 iba2 iba_held 0
+viba2 iba2 ibk_run 0
 
 * INPUT NODE OF THE TIA
-* M1 and its cascode as in tia_core, loaded by 2.5 uA proportional to absolute temperature
-* over rhigh as the rhigh multiplier would supply it, with 50 nA of ambient through Rf.
-bload ptat2 0 v={0.1*(temper+273.15)/300.15}
-xrhi ptat2 phi 0 rhigh w=1u l=676.4u b=0
-vsense2 phi 0 0
-fload vddb tout vsense2 25
-fcas vddb ibc vsense2 1
-xm1 d1 in 0 0 sg13_lv_nmos w=12u l=4u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u
-xmc tout vcas d1 0 sg13_lv_nmos w=6u l=1u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmc1 ibc ibc nc 0 sg13_lv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xrc nc 0 0 rhigh w=0.5u l=250u b=0
-vcas ibc vcas 0
-xrf tout in 0 rhigh w=0.5u l=340u b=0
+* tia_core at the typical trim code, with the photodiode and its post amplifier, on the bias supply.
+cpd in 0 10p
 ipd in 0 50n
+xtia vddb 0 in tout tout vagc trim3 0 trim1 0 ibt ibc tia_core
+xpost vddb 0 tout ref pop pon 0 ibp postamp
+rtrim3 vddb trim3 1k
+rtrim1 vddb trim1 1k
 
 * COPY OF MT
 * Gate on VAGC, source buffered from IN, 10 mV across.
@@ -120,6 +108,10 @@ let rmt_top_kohm = rtop/1e3
 let in_replica_offset_mv = (inrv - inv)*1e3
 let supply_na = (isup - iba)*1e9
 let iba_na = iba*1e9
+if iba_na lt 10
+  echo "ERROR: no current in IBA, the bias is not running"
+  set failed = 1
+end
 let slope_120_mv_ms = (s12b - s12a)*1e3/2
 let slope_130_mv_ms = (s13b - s13a)*1e3/2
 let slope_vref300_mv_ms = (s45b - s45a)*1e3/2

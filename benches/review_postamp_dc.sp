@@ -1,9 +1,12 @@
 postamp dc transfer, gain and compression review
 .param vref=0.42
 .include cells/postamp.sp
+.include cells/bias.sp
 
-* SUPPLY
+* SUPPLIES
+* The bias cell has its own supply, so i(vdd) is the cell alone.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vddb vddb 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * INPUTS
 * REF is forced directly and POR held low, so R_LP only carries the sweep over 32 MOhm.
@@ -12,23 +15,26 @@ vin tia_out ref dc 0 ac 1
 vpor por 0 0
 
 * REFERENCE CURRENT
-* A constant-gm bias gives a current proportional to absolute temperature over rhigh.
-bptat ptat 0 v={0.1*(temper+273.15)/300.15}
-xrref ptat pref 0 rhigh w=1u l=676.4u b=0
-vsense pref 0 0
-fref 0 nb vsense 1
-xmb1 nb nb 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmb2 nc nb 0 0 sg13_lv_nmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* The cascode holds the mirror drain near the diode voltage, because the halo-implanted
-* NMOS loses about 25% of accuracy over 0.6 V of drain swing even at 10 um.
-vcas cas 0 0.44
-xmb3 nd cas nc 0 sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbias vddb 0 por_bias ibt ibc nd ibk iba ibb bias
+xwpor por_bias 0 cparasitic c=30f
+vibt vddb ibt 0
+vibc vddb ibc 0
+vibk vddb ibk 0
+viba vddb iba 0
+vibb vddb ibb 0
 vib ibp nd 0
 
 xpa vdd 0 tia_out ref pop pon por ibp postamp
 
 .control
 set num_threads=1
+
+* BIAS RUNNING
+op
+if v(vdd) - v(ibp) lt 0.2
+  echo "error: no current in IBP, the bias is not running"
+  quit 1
+end
 
 * SWEEP
 dc vin -0.06 0.06 0.5m
