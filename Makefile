@@ -4,9 +4,14 @@ BENCH ?= channel
 CORNER ?= tt
 PYTHON ?= python3
 SETUP := build/.setup
+JOBS ?= 2
+CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop review_postamp_dc \
+	review_buffer_gain review_integrator
 
 .PHONY: channel test bench signoff review review-step review-large-signal review-trim-switch \
-	review-postamp review-buffer review-trim-70c review-agc-mid review-loop review-integrator
+	review-postamp review-buffer review-trim-70c review-agc-mid review-loop review-integrator \
+	review-crossings review-channel-skew
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -58,3 +63,14 @@ review-loop: $(SETUP)
 
 review-integrator: $(SETUP)
 	for corner in tt slow_cold fast_hot fast_cold_low; do signoff sim $(REVIEW) review_integrator --corner $$corner || exit 1; done
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# Every bench runs at every crossing even after a failure, so the record is complete; the target
+# fails at the end if any run did.
+review-crossings: $(SETUP)
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(REVIEW) $$bench --corner $$corner -j $(JOBS) || status=1; done; done; exit $$status
+
+review-channel-skew: $(SETUP)
+	status=0; for corner in ss_bcs ff_wcs; do \
+		signoff sim $(REVIEW) channel --corner $$corner -j $(JOBS) || status=1; done; exit $$status
