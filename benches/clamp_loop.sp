@@ -6,9 +6,10 @@ clamp_loop: step response of the peak detector's clamp while it holds the hold d
 set failed = 0
 save v(vpk) v(vref) v(pop) v(pon) v(vdd) v(ibk) v(iba)
 
-* The clamp is read in two states, each answering a 1.5 mV step of VREF. In state 1 an overload pulse
-* sits 15 % above the clamp, so the charge path and the clamp share VPK. In state 2 the input is quiet
-* and isink pushes 5 nA into VPK, well inside the clamp's sink, so the clamp alone holds VPK.
+* The clamp is read in two states, each answering a 1.5 mV step of VREF. In state 1 an overload
+* pulse sits about 20 % above the clamp, so the charge path and the clamp share VPK. In state 2 the
+* input is quiet and isink pushes 5 nA into VPK, well inside the clamp's sink, so the clamp alone
+* holds VPK.
 alterparam vref_step = 1.5m
 foreach state 1 2
   if $state = 1
