@@ -44,8 +44,8 @@ vrefs vrefs 0 pwl(0 {vref} 15m {vref} 15.01m 0.3 18m 0.3 18.01m {vref})
 rref vrefs vref 10k
 vpks vpks 0 pwl(0 0 1m 0 1.01m {0.8*vref} 4m {0.8*vref} 4.01m {vref} 7m {vref}
 + 7.01m {1.2*vref} 10m {1.2*vref} 10.01m 0 11m 0 11.01m {1.3*vref} 14m {1.3*vref}
-+ 14.01m 0 15m 0 15.01m 0.345 18m 0.345 18.01m 0 19m 0 19.01m {1.3*vref} 34m {1.3*vref}
-+ 34.01m {1.2*vref} 38m {1.2*vref} 38.01m {vref-0.045} 41m {vref-0.045} 41.01m 0)
++ 14.01m 0 15m 0 15.01m 0.345 18m 0.345 18.01m 0 19m 0 19.01m {1.3*vref} 54m {1.3*vref}
++ 54.01m {1.2*vref} 58m {1.2*vref} 58.01m {vref-0.045} 61m {vref-0.045} 61.01m 0)
 rpk vpks vpk 10k
 vpor pors 0 pwl(0 {vdd} 1m {vdd} 1.01m 0 10m 0 10.01m {vdd} 11m {vdd} 11.01m 0
 + 14m 0 14.01m {vdd} 15m {vdd} 15.01m 0 18m 0 18.01m {vdd} 19m {vdd} 19.01m 0)
@@ -62,12 +62,12 @@ xagc2 vddh 0 vpk2 vref 0 vagc2 iba2 agc_integrator
 .control
 set num_threads=1
 set failed = 0
-tran 10u 58m
+tran 10u 78m
 
 * RUN
 let rmt = 0.01/(-i(vmtd))
 let supply = -i(vdd)
-foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb vbots vrail
+foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb vbots vrail vtopa
   let $name = -1e30
 end
 meas tran vpor find v(vagc) at=1m
@@ -83,19 +83,25 @@ meas tran s13a find v(vagc) at=11.5m
 meas tran s13b find v(vagc) at=13.5m
 meas tran s45a find v(vagc) at=15.5m
 meas tran s45b find v(vagc) at=17.5m
-meas tran vtop avg v(vagc) from=33m to=34m
-meas tran rtop avg rmt from=33m to=34m
-meas tran vtopn avg v(vagc) from=37m to=38m
-meas tran sdna find v(vagc) at=39m
-meas tran sdnb find v(vagc) at=41m
-meas tran vbots avg v(vagc) from=57m to=58m
-meas tran vrail avg v(xagc.top) from=33m to=34m
-foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb vbots vrail
+meas tran vtop avg v(vagc) from=53m to=54m
+meas tran rtop avg rmt from=53m to=54m
+meas tran vtopn avg v(vagc) from=57m to=58m
+meas tran sdna find v(vagc) at=59m
+meas tran sdnb find v(vagc) at=61m
+meas tran vbots avg v(vagc) from=77m to=78m
+meas tran vrail avg v(xagc.top) from=53m to=54m
+meas tran vtopa avg v(vagc) from=51m to=52m
+foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb vbots vrail vtopa
   let check = $name
   if check < -1e29
     echo "ERROR: measure $name failed"
     set failed = 1
   end
+end
+* At ff, 70 C the integrator slews under 13 mV/ms, so the top is read only once VAGC has stopped.
+if abs(vtop - vtopa) > 2m
+  echo "ERROR: VAGC is still moving at the top"
+  set failed = 1
 end
 let vagc_preset_v = vpor
 let vagc_bottom_v = vbot
