@@ -11,7 +11,7 @@ CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop re
 
 .PHONY: channel test bench signoff review review-step review-large-signal review-trim-switch \
 	review-postamp review-buffer review-trim-70c review-agc-mid review-loop review-integrator \
-	review-crossings review-channel-skew
+	review-crossings review-channel-skew review-noise
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -34,7 +34,7 @@ signoff: $(SETUP)
 
 # REVIEW RUNS OUTSIDE CI
 review: review-step review-large-signal review-trim-switch review-postamp review-buffer \
-	review-trim-70c review-agc-mid review-loop review-integrator
+	review-trim-70c review-agc-mid review-loop review-integrator review-noise
 
 review-step: $(SETUP)
 	signoff sim $(REVIEW) step --corner slow_cold
@@ -60,6 +60,9 @@ review-agc-mid: $(SETUP)
 
 review-loop: $(SETUP)
 	signoff sim $(REVIEW) tia_loop --corner fast_cold_high
+
+review-noise: $(SETUP)
+	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_noise_sources --corner $$corner || exit 1; done
 
 review-integrator: $(SETUP)
 	for corner in tt slow_cold fast_hot fast_cold_low; do signoff sim $(REVIEW) review_integrator --corner $$corner || exit 1; done

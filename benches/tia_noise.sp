@@ -11,7 +11,7 @@ xagc vdd 0 vpk vref porl vagc iba agc_integrator
 
 * RHIGH NOISE CHECK
 * A lone rhigh bar of the base segment's size, so the deck shows that the kit's rhigh is noisy in .noise.
-xrcheck rcheck 0 0 rhigh w=0.5u l=247u b=0
+xrcheck rcheck 0 0 rhigh w=0.5u l=251.6u b=0
 icheck 0 rcheck dc 10n ac 1
 
 .control
@@ -40,8 +40,10 @@ let thermal_check = sqrt(4*boltz*kelvin/check_ohm)
 set thermal_check = $&thermal_check
 
 * INPUT NOISE AT 10 KHZ
+* The summary point keeps each device's density, which the review's noise_sources post reads.
 set noise_ok = 0
-noise v(out) ipd lin 1 10k 10k
+noise v(out) ipd lin 1 10k 10k 1
+print all > noise_sources.txt
 let in_pa_rthz = inoise_spectrum*1e12
 if in_pa_rthz gt 0
   set in_pa_rthz = $&in_pa_rthz

@@ -1,16 +1,19 @@
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
+from griplight.noise import noise_source_figures, read_noise_summary
 from griplight.measure import (
     agc_mid_figures, channel_figures, read_table, step_figures, tia_ac_figures, tia_loop_figures)
 
 BENCHES = {
-    "channel": ("pulses.txt", False, channel_figures),
-    "agc_mid": ("pulses.txt", False, agc_mid_figures),
-    "step": ("pulses.txt", False, step_figures),
-    "tia_ac": ("tia_ac.txt", True, tia_ac_figures),
-    "tia_loop": ("tia_loop.txt", True, tia_loop_figures),
+    "channel": ("pulses.txt", read_table, channel_figures),
+    "agc_mid": ("pulses.txt", read_table, agc_mid_figures),
+    "step": ("pulses.txt", read_table, step_figures),
+    "tia_ac": ("tia_ac.txt", partial(read_table, complex=True), tia_ac_figures),
+    "tia_loop": ("tia_loop.txt", partial(read_table, complex=True), tia_loop_figures),
+    "noise_sources": ("noise_sources.txt", read_noise_summary, noise_source_figures),
 }
 
 
@@ -23,10 +26,10 @@ def main(arguments):
     if not directory:
         print(f"{bench}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    file_name, is_complex, figures_of = BENCHES[bench]
+    file_name, reader, figures_of = BENCHES[bench]
 
     try:
-        figures = figures_of(read_table(Path(directory) / file_name, complex=is_complex))
+        figures = figures_of(reader(Path(directory) / file_name))
     except ValueError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 2
