@@ -145,6 +145,20 @@ def settle_pulse(amplitudes, band_db=SETTLE_BAND_DB):
     return int(outside[-1]) + 1
 
 
+def undershoot(amplitudes):
+    """Final amplitude over the lowest pulse in dB, 0 when no pulse lies below the final amplitude, or None."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.size < FINAL_PULSES:
+        raise ValueError(f"{amplitudes.size} pulses, at least {FINAL_PULSES} are needed for an undershoot")
+    if not np.all(np.isfinite(amplitudes)):
+        raise ValueError("pulse amplitudes are not all finite")
+    final = final_amplitude(amplitudes)
+    lowest = float(amplitudes.min())
+    if final <= 0 or lowest <= 0:
+        return None
+    return max(0.0, float(20 * np.log10(final / lowest)))
+
+
 def settle_time(amplitudes, first_pulse, segment_start, band_db=SETTLE_BAND_DB):
     index = settle_pulse(amplitudes, band_db)
     if index is None:
@@ -229,7 +243,8 @@ def phase_margin(frequency, loop_gain):
 # BENCH FIGURES
 
 def segment_figures(table, segments):
-    """Final amplitude and settle time of each (first pulse, last pulse, start time) segment."""
+    """Final amplitude and settle time of each (first pulse, last pulse, start time) segment, and the
+    undershoot of the last segment."""
     time = column(table, "time")
     v_diff = column(table, "v(outp)") - column(table, "v(outn)")
     amplitudes = pulse_amplitudes(time, v_diff, segments[-1][1])
@@ -243,28 +258,32 @@ def segment_figures(table, segments):
         settles.append(Figure(
             "settle_ms", None if settle is None else settle * 1e3,
             f"pulses {first} to {last} never stay within {SETTLE_BAND_DB} dB of their final amplitude"))
-    return finals, settles
+
+    first, last, _ = segments[-1]
+    dip = Figure("undershoot_db", undershoot(amplitudes[first - 1:last]),
+                 f"pulses {first} to {last} have a final or lowest amplitude at or below zero")
+    return finals, settles, dip
 
 
 def channel_figures(table):
-    (low, high), settles = segment_figures(table, SEGMENTS)
+    (low, high), settles, dip = segment_figures(table, SEGMENTS)
 
     if low > 0 and high > 0:
         ratio = Figure("amp_ratio_db", 20 * np.log10(high / low))
     else:
         ratio = Figure("amp_ratio_db", None, f"final amplitudes {low * 1e3:.4g} and {high * 1e3:.4g} mV are not both positive")
     power = supply_power(column(table, "time"), column(table, "v(vdd)"), column(table, "i(vdd)"))
-    return [Figure("out_pk_mv", high * 1e3), ratio, *settles, Figure("power_uw", power * 1e6)]
+    return [Figure("out_pk_mv", high * 1e3), ratio, *settles, dip, Figure("power_uw", power * 1e6)]
 
 
 def agc_mid_figures(table):
-    finals, settles = segment_figures(table, SEGMENTS)
-    return [*settles, *(Figure("segment_mv", final * 1e3) for final in finals)]
+    finals, settles, dip = segment_figures(table, SEGMENTS)
+    return [*settles, dip, *(Figure("segment_mv", final * 1e3) for final in finals)]
 
 
 def step_figures(table):
-    finals, settles = segment_figures(table, STEP_SEGMENTS)
-    return [settles[1], *(Figure("segment_mv", final * 1e3) for final in finals)]
+    finals, settles, dip = segment_figures(table, STEP_SEGMENTS)
+    return [settles[1], dip, *(Figure("segment_mv", final * 1e3) for final in finals)]
 
 
 def tia_ac_figures(table):

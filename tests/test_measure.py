@@ -15,7 +15,7 @@ sys.path[:0] = [str(ROOT), str(CASES)]
 import make_cases  # noqa: E402
 from griplight.measure import (  # noqa: E402
     agc_mid_figures, bandwidth, channel_figures, step_figures, gain_range, level_at, phase_margin, pulse_amplitudes, read_table,
-    settle_pulse, settle_time, supply_power, tia_ac_figures, tia_loop_figures, window_mean)
+    settle_pulse, settle_time, supply_power, tia_ac_figures, tia_loop_figures, undershoot, window_mean)
 
 
 def figures_by_name(figures):
@@ -102,6 +102,36 @@ def test_unsettled_segments_have_no_value():
     assert settle_pulse(np.array([-1.0, -1.0, -1.0, -1.0, -1.0])) is None
 
 
+# UNDERSHOOT
+
+def test_undershoot_of_a_known_dip():
+    assert undershoot(make_cases.dip(160e-3)) == pytest.approx(4.0, abs=1e-9)
+    assert undershoot(make_cases.ringing(140e-3)) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_undershoot_picks_the_deepest_dip_in_both_orders():
+    assert undershoot(make_cases.dip(160e-3, deepest_first=True)) == pytest.approx(4.0, abs=1e-9)
+    assert undershoot(make_cases.dip(160e-3, deepest_first=False)) == pytest.approx(4.0, abs=1e-9)
+    assert undershoot([1.0, 0.5, 0.8, 1.0, 1.0, 1.0, 1.0, 1.0]) == pytest.approx(20 * np.log10(2), abs=1e-9)
+    assert undershoot([1.0, 0.8, 0.5, 1.0, 1.0, 1.0, 1.0, 1.0]) == pytest.approx(20 * np.log10(2), abs=1e-9)
+
+
+def test_no_pulse_below_the_final_amplitude_is_zero():
+    assert undershoot(make_cases.exponential(160e-3)) == pytest.approx(0, abs=1e-12)
+    assert undershoot(np.full(6, 0.15)) == 0.0
+
+
+def test_undershoot_of_bad_amplitudes():
+    assert undershoot([0.1, -0.01, 0.1, 0.1, 0.1, 0.1]) is None
+    assert undershoot([0.1, 0.1, 0.0, 0.0, 0.0, 0.0]) is None
+    with pytest.raises(ValueError, match="not all finite"):
+        undershoot([0.1, np.nan, 0.1, 0.1, 0.1, 0.1])
+    with pytest.raises(ValueError, match="at least 5"):
+        undershoot([0.1, 0.1, 0.1, 0.1])
+    with pytest.raises(ValueError, match="at least 5"):
+        undershoot([])
+
+
 def test_channel_figures_in_both_orders(nominal_channel):
     nominal = figures_by_name(channel_figures(nominal_channel))
     reversed_order = figures_by_name(channel_figures(read_table(CASES / "reversed" / "pulses.txt")))
@@ -110,10 +140,19 @@ def test_channel_figures_in_both_orders(nominal_channel):
     assert nominal["out_pk_mv"] == [pytest.approx(160, rel=1e-9)]
     assert nominal["amp_ratio_db"] == [pytest.approx(ratio_db, abs=1e-9)]
     assert nominal["settle_ms"] == [pytest.approx(8.5, abs=1e-9), pytest.approx(9.5, abs=1e-9)]
+    assert nominal["undershoot_db"] == [pytest.approx(0, abs=1e-9)]
 
     assert reversed_order["out_pk_mv"] == [pytest.approx(140, rel=1e-9)]
     assert reversed_order["amp_ratio_db"] == [pytest.approx(-ratio_db, abs=1e-9)]
     assert reversed_order["settle_ms"] == [pytest.approx(9.5, abs=1e-9), pytest.approx(8.5, abs=1e-9)]
+    assert reversed_order["undershoot_db"] == [pytest.approx(0.6, abs=1e-9)]
+
+
+@pytest.mark.parametrize("case", ["dip_early", "dip_late"])
+def test_undershoot_figure_of_each_bench(case):
+    table = read_table(CASES / case / "pulses.txt")
+    for figures_of in (channel_figures, agc_mid_figures):
+        assert figures_by_name(figures_of(table))["undershoot_db"] == [pytest.approx(4.0, abs=1e-9)]
 
 
 def test_agc_mid_figures_in_both_orders(nominal_channel):
@@ -124,12 +163,16 @@ def test_agc_mid_figures_in_both_orders(nominal_channel):
     assert nominal["segment_mv"] == [pytest.approx(140, rel=1e-9), pytest.approx(160, rel=1e-9)]
     assert reversed_order["settle_ms"] == [pytest.approx(9.5, abs=1e-9), pytest.approx(8.5, abs=1e-9)]
     assert reversed_order["segment_mv"] == [pytest.approx(160, rel=1e-9), pytest.approx(140, rel=1e-9)]
+    assert nominal["undershoot_db"] == [pytest.approx(0, abs=1e-9)]
+    assert reversed_order["undershoot_db"] == [pytest.approx(0.6, abs=1e-9)]
 
 
 def test_step_counts_from_pulse_6():
     step = figures_by_name(step_figures(read_table(CASES / "step" / "pulses.txt")))
     assert step["settle_ms"] == [pytest.approx(9.5, abs=1e-9)]
     final = 1e3 * np.mean(make_cases.exponential(160e-3, make_cases.STEP_SECOND)[-5:])
+    last = 1e3 * make_cases.exponential(160e-3, make_cases.STEP_SECOND)[-1]
+    assert step["undershoot_db"] == [pytest.approx(20 * np.log10(final / last), abs=1e-9)]
     assert final > 160.5
     assert step["segment_mv"] == [pytest.approx(140, rel=1e-9), pytest.approx(final, rel=1e-9)]
 
@@ -296,7 +339,13 @@ def test_cli_prints_every_figure():
     result = run_post("channel", CASES / "nominal")
     assert result.returncode == 0, result.stderr
     assert printed(result) == [("out_pk_mv", 160), ("amp_ratio_db", 1.15984), ("settle_ms", 8.5),
-                               ("settle_ms", 9.5), ("power_uw", 8.52)]
+                               ("settle_ms", 9.5), ("undershoot_db", pytest.approx(0, abs=1e-9)),
+                               ("power_uw", 8.52)]
+
+    result = run_post("agc_mid", CASES / "dip_late")
+    assert result.returncode == 0, result.stderr
+    assert printed(result) == [("settle_ms", 8.5), ("settle_ms", 7.5), ("undershoot_db", 4),
+                               ("segment_mv", 140), ("segment_mv", 160)]
 
     result = run_post("tia_ac", CASES / "reversed")
     assert result.returncode == 0, result.stderr
@@ -311,8 +360,8 @@ def test_cli_prints_every_figure():
 
 
 @pytest.mark.parametrize("bench, case, count, missing", [
-    ("channel", "unsettled", 4, "settle_ms"),
-    ("agc_mid", "unsettled", 3, "settle_ms"),
+    ("channel", "unsettled", 5, "settle_ms"),
+    ("agc_mid", "unsettled", 4, "settle_ms"),
     ("tia_ac", "flat", 3, "bw_khz"),
     ("tia_loop", "uncrossed", 4, "pm_deg"),
 ])
@@ -325,7 +374,8 @@ def test_cli_figure_without_value_exits_1(bench, case, count, missing):
 
 def test_cli_read_errors_exit_2(tmp_path):
     (tmp_path / "pulses.txt").write_text((CASES / "bad" / "nan.txt").read_text())
-    for bench, directory in (("channel", tmp_path), ("tia_ac", tmp_path), ("channel", CASES / "short_run"),
+    for bench, directory in (("channel", tmp_path), ("agc_mid", tmp_path), ("step", tmp_path), ("tia_ac", tmp_path),
+                             ("channel", CASES / "short_run"), ("step", CASES / "flat"),
                              ("tia_ac", CASES / "inverted"), ("noise", CASES / "nominal")):
         result = run_post(bench, directory)
         assert result.returncode == 2, (bench, directory)

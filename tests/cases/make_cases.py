@@ -8,6 +8,7 @@ MARK = "# synthetic case written by tests/cases/make_cases.py"
 # CHANNEL DESIGN
 RINGING_DB = [6.0, 4.0, 2.5, 1.6, 1.1, 0.8, 0.7, -0.6, 0.45, -0.3, 0.2, -0.1, 0.05]
 STEP_DB = 8.0
+DIP_DB = [3.0, 0.3, -4.0, -2.0, 0.4, -1.5, -0.5, 0.2]  # deepest dip first
 STEP_PULSES = 3.0
 IDLE_CURRENT = 7e-6
 PULSE_CURRENT = 4e-6  # triangle over each 50 us pulse
@@ -36,6 +37,12 @@ def ringing(final, count=30):
 def exponential(final, count=30):
     pulses = np.arange(count)
     deviation = np.where(pulses < 20, STEP_DB * np.exp(-pulses / STEP_PULSES), 0.0)
+    return final * 10 ** (deviation / 20)
+
+
+def dip(final, count=30, deepest_first=True):
+    deviation = np.zeros(count)
+    deviation[:len(DIP_DB)] = DIP_DB if deepest_first else [DIP_DB[0], *DIP_DB[:0:-1]]
     return final * 10 ** (deviation / 20)
 
 
@@ -146,6 +153,8 @@ def main():
     write_channel(HERE / "nominal" / "pulses.txt", ringing(140e-3), exponential(160e-3))
     write_channel(HERE / "reversed" / "pulses.txt", exponential(160e-3), ringing(140e-3))
     write_channel(HERE / "unsettled" / "pulses.txt", ringing(140e-3), alternating(150e-3))
+    write_channel(HERE / "dip_early" / "pulses.txt", ringing(140e-3), dip(160e-3))
+    write_channel(HERE / "dip_late" / "pulses.txt", ringing(140e-3), dip(160e-3, deepest_first=False))
     write_channel(HERE / "short_run" / "pulses.txt", ringing(140e-3), exponential(160e-3), end_time=45e-3)
     write_channel(HERE / "step" / "pulses.txt", np.full(STEP_FIRST, 140e-3), exponential(160e-3, STEP_SECOND),
                   end_time=STEP_END_TIME)
