@@ -63,13 +63,13 @@ vpor pors 0 pwl(0 {vdd} 1m {vdd} 1.01m 0 10m 0 10.01m {vdd} 11m {vdd} 11.01m 0
 + 14m 0 14.01m {vdd} 15m {vdd} 15.01m 0 18m 0 18.01m {vdd} 19m {vdd} 19.01m 0)
 rpor pors por 10k
 
-xagc vdd 0 vpk vref por vagc iba agc_integrator
+xagc vdd 0 vpk vref por vagc iba iatk agc_integrator
 
 * HELD COPY
 * VAGC held mid-range for the transconductance sweep and the capacitance.
 vpk2 vpk2 0 {vref}
 vhold vagc2 0 0.5 ac 1
-xagc2 vddh 0 vpk2 vref 0 vagc2 iba2 agc_integrator
+xagc2 vddh 0 vpk2 vref 0 vagc2 iba2 iatk2 agc_integrator
 
 .control
 set num_threads=1

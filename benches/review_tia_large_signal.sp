@@ -18,7 +18,7 @@ xtia vdd 0 in out out vagc trim3 trim2 trim1 trim0 ibt ibc tia_core
 xpost vdd 0 out ref pop pon porl ibp postamp
 
 * AGC INTEGRATOR
-xagc vdd 0 vpk vref porl vagc iba agc_integrator
+xagc vdd 0 vpk vref porl vagc iba iatk agc_integrator
 vpk vpk_source 0 0
 rpk vpk_source vpk 10k
 vref vref_source 0 150m

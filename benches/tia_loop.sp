@@ -29,7 +29,7 @@ ragc vagc_source vagc {drive_agc*10k + (1 - drive_agc)*1e12}
 rhold vagc_hold vagc {drive_agc*1e12 + (1 - drive_agc)*1}
 
 * AGC INTEGRATOR, READ AT EACH END OF ITS RANGE
-xagc vdd 0 vpk vref porl vagc_hold iba agc_integrator
+xagc vdd 0 vpk vref porl vagc_hold iba iatk agc_integrator
 xwagc vagc_hold 0 cparasitic c=20f
 vpk vpk_source 0 0
 rpk vpk_source vpk 10k

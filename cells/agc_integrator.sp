@@ -1,4 +1,4 @@
-.subckt agc_integrator VDD VSS VPK VREF POR VAGC IBA
+.subckt agc_integrator VDD VSS VPK VREF POR VAGC IBA IATK
 * BIAS FROM IBA
 xref IBA IBA VDD VDD sg13_lv_pmos w=10u l=8u ng=10 as=3.0p ad=3.0p ps=26.0u pd=26.0u    ; ten units of 10 nA from IBA
 xtop_feed top IBA VDD VDD sg13_lv_pmos w=8u l=8u ng=8 as=2.4p ad=2.4p ps=20.8u pd=20.8u    ; 80 nA, most of it into the top stack
@@ -6,9 +6,9 @@ xbottom_feed bottom_sense IBA VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=
 xsink_feed sink_high IBA VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; 10 nA for the NMOS sinks
 xsink_diode2 sink_high sink_high sink_low VSS sg13_lv_nmos w=5u l=32u ng=10 as=1.5p ad=1.5p ps=16.0u pd=16.0u    ; 1 nA a unit, cascoded stack
 xsink_diode1 sink_low sink_low VSS VSS sg13_lv_nmos w=5u l=32u ng=10 as=1.5p ad=1.5p ps=16.0u pd=16.0u
-xtail1 tail1 IBA VDD VDD sg13_lv_pmos w=1u l=54u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; about 1.4 nA a pair sets 25 nS
-xtail2 tail2 IBA VDD VDD sg13_lv_pmos w=1u l=54u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xcmp_tail cmp_tail IBA VDD VDD sg13_lv_pmos w=1u l=40u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; about 2 nA
+xtail1 tail1 IBA VDD VDD sg13_lv_pmos w=1u l=70u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; about 1.1 nA a pair sets 19 nS
+xtail2 tail2 IBA VDD VDD sg13_lv_pmos w=1u l=70u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcmp_tail cmp_tail IBA VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; 10 nA, so attack_on swings within a few us
 xab_source ab_high IBA VDD VDD sg13_lv_pmos w=1u l=80u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; about 1 nA sets the class AB rest current
 
 * REPLICA OF IN
@@ -84,8 +84,8 @@ xup_diode2 up_src up_src up_low VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p 
 xup_diode1 up_low up_low VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xup_pull2 up_gate up_src up_mid VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xup_pull1 up_mid up_low VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xup_diode up_gate up_gate top top sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xup_out VAGC up_gate top top sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; source on the top rail, so the current stops as VAGC reaches it
+xup_diode up_gate up_gate top top sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xup_out VAGC up_gate top top sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; source on the top rail, so the current stops as VAGC reaches it; 2 um keeps up_gate high enough for the attack
 
 * DOWN PATH
 xdown_diode_p down_src down_src VDD VDD sg13_lv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; wide for headroom at slow_cold
@@ -96,17 +96,20 @@ xdown_out2 VAGC down_gate down_mid VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.1
 xdown_out1 down_mid down_low bottom VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * ATTACK PATH
-xcmp_pk cmp_diode VPK cmp_tail cmp_tail sg13_lv_pmos w=3u l=16u ng=3 as=0.9p ad=0.9p ps=7.8u pd=7.8u    ; 3:1 trips near 1.23 VREF, tracking the clamp's 4:1
-xcmp_ref attack_on VREF cmp_tail cmp_tail sg13_lv_pmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* IATK draws a copy of the peak detector's charge current, and the attack passes it on only while the
+* hold is above the trip near 1.6 VREF. It therefore flows for 30 to 40 us while an overload pulse
+* drives the hold past the clamp, and stops with the pulse. Tripping on the held value kept the attack
+* on for several periods after the pulses had come down, and a trip at 1.25 VREF let the copy pull
+* the top rail down during every overload pulse, so VAGC fell back towards it.
+xcmp_pk cmp_diode VPK cmp_tail cmp_tail sg13_lv_pmos w=16u l=4u ng=16 as=4.8p ad=4.8p ps=41.6u pd=41.6u    ; 16:1, n Ut ln 16 or about 94 mV above VREF
+xcmp_ref attack_on VREF cmp_tail cmp_tail sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xcmp_diode cmp_diode cmp_diode VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xcmp_out attack_on cmp_diode VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xattack_steer up_gate attack_on attack_drain VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; steers 1.2 nA into the up path above the trip
-xattack_dump VDD VREF attack_drain VSS sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; VREF sits mid-swing of attack_on
-xattack_sink2 attack_drain sink_high attack_mid VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xattack_sink1 attack_mid sink_low VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xattack_steer up_gate attack_on IATK VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; steers the copy into the up path above the trip
+xattack_dump VDD VREF IATK VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; VREF sits mid-swing of attack_on
 
 * INTEGRATOR AND PRESET
-xcint VAGC VSS cap_cmim w=219u l=219u    ; 72 pF, tau 2.8 ms with 25 nS, so the loop gain from pulse to pulse stays under one at ff, 0 C
+xcint VAGC VSS cap_cmim w=219u l=219u    ; 72 pF, tau 3.8 ms with 19 nS, for the loop gain from pulse to pulse at ff, 0 C
 xpor_inv_p por_b POR VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpor_inv_n por_b POR VSS VSS sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpreset_switch preset por_b VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; on while POR is high

@@ -9,13 +9,14 @@ xpost VDD VSS TIA_OUT REF POP PON POR IBP postamp
 xbuf VDD VSS POP PON OUTP OUTN IBB output_buffer
 
 * AGC LOOP
-xpeak VDD VSS POP PON VREF VPK POR IBK peak_detector
-xagc VDD VSS VPK VREF POR VAGC IBA agc_integrator
+xpeak VDD VSS POP PON VREF VPK POR IBK IATK peak_detector
+xagc VDD VSS VPK VREF POR VAGC IBA IATK agc_integrator
 
 * WIRE LOADS BETWEEN BLOCKS
 xwpor POR VSS cparasitic c=30f
 xwagc VAGC VSS cparasitic c=20f
 xwpk VPK VSS cparasitic c=10f
+xwatk IATK VSS cparasitic c=10f
 xwref VREF VSS cparasitic c=20f
 xwibt IBT VSS cparasitic c=10f
 xwibc IBC VSS cparasitic c=10f

@@ -1,10 +1,11 @@
-.subckt peak_detector VDD VSS POP PON VREF VPK POR IBK
+.subckt peak_detector VDD VSS POP PON VREF VPK POR IBK IATK
 * BIAS MIRROR
 xpb IBK IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u            ; reference diode, 100 nA
 xta ta IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 100 nA, signal pair
 xtb tb IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 100 nA, hold pair
 xtc tc IBK VDD VDD sg13_lv_pmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u            ; 50 nA, clamp pair
 xtr nref IBK VDD VDD sg13_lv_pmos w=1u l=80u as=0.3p ad=0.3p ps=2.6u pd=2.6u          ; 10 nA for the bleed reference
+xtf tf IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 100 nA, pulse gate of the re-acquisition
 
 * LEVEL SHIFT OF THE HOLD PAIR
 xpf1 vpks IBK VDD VDD sg13_lv_pmos w=1u l=40u as=0.3p ad=0.3p ps=2.6u pd=2.6u         ; 20 nA
@@ -44,6 +45,10 @@ xpu pc pu VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpo1 po pc VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u            ; four times the error into the hold capacitor, 80 nA at most with xlim
 xpo2 VPK pc po VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
+* ATTACK COPY
+xqa IATK np qa VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u       ; follows xq, so IATK draws a quarter of the charge current
+xlima qa nref VSS VSS sg13_lv_nmos w=64u l=16u ng=64 as=19.2p ad=19.2p ps=130u pd=130u ; 64 units of the bleed reference, a loose limit of 80 nA
+
 * HOLD CAPACITOR, BLEED AND RESET
 xch VPK VSS cap_cmim w=81.6u l=81.6u                                                   ; 10 pF
 xdr nref nref VSS VSS sg13_lv_nmos w=8u l=16u ng=8 as=2.4p ad=2.4p ps=18u pd=18u       ; eight units of 1u/16u
@@ -72,10 +77,41 @@ xdc2 cq2 cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.
 xcs1 VPK cq2 cs VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; clamp sink, stacked like the reset
 xcs2 cs cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
+* RE-ACQUISITION AT EACH PULSE
+* After an overload the held peak stays at the clamp for several periods while the pulses have
+* already come down, and the integrator keeps cutting the gain. So each pulse first pulls the hold
+* down by about 40 mV, and the charge path then takes it back up to the pulse's own peak. The sink
+* opens once POP - PON passes about 0.45 VREF and closes when the copy current has run the timer node
+* tm down, 10 to 15 us later, so the charge taken is set by the timer capacitor and not by the pulse.
+* A sink left on for the whole pulse follows its drooping top and lifts the regulated peak by 0.4 to
+* 1.3 dB over corners.
+xg1 gq1 POP tf tf sg13_lv_pmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u             ; eight times wider, so the gate opens 70 mV above zero
+xg2 gq2 PON tf tf sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xgd1 gq1 gq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xgm gq2 gq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xgd2 gq2 gq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u      ; matched to the copy and the sink
+xgc tm gq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u       ; copy current runs the timer down
+xtu tm IBK VDD VDD sg13_lv_pmos w=1u l=80u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 10 nA recharges the timer within 100 us
+xct tm VSS cap_cmim w=32u l=32u                                                        ; 1.5 pF, sets the charge taken a pulse
+xfs1 VPK tm fs1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xfs2 fs1 gq2 fs2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; two in series under the timer switch, so the idle stack leaks like the reset
+xfs3 fs2 gq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xft1 VPK tm ft1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u      ; second stack, repeated rather than widened
+xft2 ft1 gq2 ft2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xft3 ft2 gq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
 * WIRE LOADS
 xw1 VPK VSS cparasitic c=5f
 xw4 rs VSS cparasitic c=2f
 xw5 cs VSS cparasitic c=2f
 xw2 POP VSS cparasitic c=5f
 xw3 PON VSS cparasitic c=5f
+xw6 qa VSS cparasitic c=2f
+xw7 gq1 VSS cparasitic c=3f
+xw8 gq2 VSS cparasitic c=3f
+xw9 tm VSS cparasitic c=5f
+xw10 fs1 VSS cparasitic c=2f
+xw11 fs2 VSS cparasitic c=2f
+xw12 ft1 VSS cparasitic c=2f
+xw13 ft2 VSS cparasitic c=2f
 .ends

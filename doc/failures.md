@@ -127,6 +127,69 @@ Cause: the pulse-to-pulse loop gain at the steepest point exceeded one at the fa
 Fix: 72 pF, so tau is about 2.8 ms at tt. The same run then settled in 4.5 and 9.5 ms, and the
 40 to 400 nA step at slow_cold took 15.5 ms instead of 14.5 ms.
 
+**The output dipped 5.3 dB after the 40 to 400 nA step at slow_cold.** In the channel run the
+pulses after the step fell to 96 mV against a settled 178 mV (1.4 dB at tt), and one mismatch
+sample settled only after 22.5 ms. During the overload the held peak sat at the clamp, and once the
+gain had come down it lost only the 10 mV a period of the bleed, so for about four periods the
+integrator saw a false 40 mV of error and the attack path stayed on. VAGC overshot to 0.69 V and
+the stale hold also kept the loop from seeing the dip. The fix came in three steps, below.
+
+**A sink on through the whole pulse lifted the regulated peak.** We first pulled the hold down by
+about 10 nA while POP - PON stood above 0.45 VREF. The dip at tt fell to 0.5 dB, but the hold now
+followed the pulse's top, which droops by 4 to 9 % over 50 us through the baseline filter, so the
+loop regulated the end of the pulse rather than its peak. out_pk_mv rose by 0.4 dB at slow_cold,
+0.6 dB at tt and 1.3 dB at fast_hot, and agc_ratio reached 2.5 dB at fast_hot. Fix: the sink acts only
+where the hold stands well above the pulse (next two notes).
+
+**A follow-down held above 1.1 VREF left the dip.** Gating the same sink also on the hold above
+about 1.1 VREF kept the regulated peak in place, but at slow_cold the hold still stood 40 to 60 mV
+above the pulses for three periods and the dip was 3.5 dB. At fast_hot the gate trimmed the hold during
+the approach from above, and the step took 15.5 ms instead of 11.5 ms. Fix: a sink timed to the
+start of each pulse, which takes a fixed charge off the hold and lets the charge path
+re-acquire the pulse's own peak. It lifts the regulated peak by about 0.1 dB at slow_cold and tt and
+0.5 dB at fast_hot.
+
+**The attack path overshot the gain on the last period of the overload.** With the re-acquisition
+in place the stale hold was gone, but the slow_cold run still dipped 3.3 dB. The attack path had
+tripped on the held value, which sits at the clamp for a pulse of 1.6 VREF as for one of 4 VREF, so
+the last overloaded period moved VAGC by the full 25 mV and the next pulse fell from 260 to 135 mV.
+Fix: the attack trips near 1.6 VREF, which the hold passes only while an overload pulse drives it
+above the clamp. The slow_cold run then settled in 7.5 ms with no dip. A single sink stack took only
+16 mV a pulse off the hold at slow_cold, so the sink was doubled and the timer capacitor raised from
+1 to 1.5 pF.
+
+**A slow clamp kept the attack on in two mismatch samples.** With the attack tripping on the hold
+above 1.6 VREF, samples 4 and 8 of the slow_cold mismatch run dipped 6.4 and 4.9 dB. The clamp sink
+and its diode are 0.3 um by 0.13 um, which match poorly, and in those samples the clamp took the
+hold down at a third of the nominal rate, so the hold stayed above the trip for 600 us a period and
+VAGC moved 50 to 76 mV a period. Fix: the attack current is a copy of the charge current (xqa in
+peak_detector, port IATK), steered into the up path only while the hold is above the trip. It flows
+only while an overload pulse is charging the hold, whatever the clamp does afterwards.
+
+**A trip at 1.25 VREF starved the top rail.** In the next mismatch run sample 4 took 20.5 ms,
+because a strong clamp there held the hold's excursion near 220 mV, under the 1.6 VREF trip, so the
+attack hardly acted. With the trip moved back to 1.25 VREF the copy flowed during every overload
+pulse, and in one sample the output stayed at 550 mV through the whole 400 nA segment while VAGC
+fell by 10 mV during each pulse and crept back between pulses. The copy is drawn through the up
+path from the top rail, which the top replica feeds with 80 nA, so the rail sagged under VAGC and
+xup_out conducted backwards. Sample 4 then took 24.5 ms. Fix: the trip stays at 1.6 VREF, and the
+20.5 ms of sample 4 is listed as open.
+
+**agc_mid alternated at ff, 0 C, 1.08 V once the hold followed the pulses down.** The run settled
+only after 17.5 ms, with the 130 nA pulses alternating between 160 and 171 mV. The held peak had
+damped the loop because it could not follow a smaller pulse, and with the re-acquisition the loop
+gain from pulse to pulse, about 1.9 there by the slow decay of the alternation, now acts in both
+directions. Fix: the integrator's tails from
+1.4 to 1.1 nA, about 19 nS and 3.8 ms with 72 pF. The same run then settled in 9.5 ms with no
+alternation.
+
+**A larger attack current did not speed the overload.** The attack stayed near 15 nA (8 mV of VAGC
+a period at tt) with the copy limited at 40 nA and at 80 nA, and with a copy four times wider than
+xq the slow_cold step took 15.5 ms instead of 13.5 ms. The per-period step also shrank as VAGC
+rose, from 25 to 13 mV at tt. This is likely the same sag of the top rail as above. The copy stays the size
+of xq. Raising the attack comparator's tail from 2 to 10 nA, so that attack_on can follow 30 to
+40 us of charging, gained 1 ms at fast_hot.
+
 ## Open
 
 - **Top of VAGC lower in MT resistance than planned.** The replica of IN in agc_integrator is fed
@@ -138,5 +201,14 @@ Fix: 72 pF, so tau is about 2.8 ms at tt. The same run then settled in 4.5 and 9
   largest part is the noise of the IBT reference copied 25 times into TIA_OUT by the PMOS load.
 - **POR on a slow supply ramp.** With a 10 ms ramp the POR falls about 2 ms after the references
   start, while VDD is still near 0.6 V, and at fast_hot on the 1 us ramp the delay is 0.8 ms.
-- **Mismatch at slow_cold.** In the 10 mismatch samples that `signoff sim` also runs at slow_cold,
-  one sample settled the step in 22.5 ms; no locked row judges settling with mismatch.
+- **Settling with mismatch at slow_cold.** In the 10 samples of `signoff sim signoff/griplight.toml
+  channel --corner slow_cold --samples 10`, sample 4 settles the step in 20.5 ms (limit 20 ms), so
+  agc_settle_mismatch is missed, and sample 9 stops with "timestep too small" at 33 us, during the
+  supply ramp, so the three mismatch rows at slow_cold are not measured there. undershoot_db is at
+  most 0.32 dB in the other nine samples.
+- **Spread of the regulated peak with mismatch.** The sink, diode, copy and timer device of the
+  re-acquisition are 0.3 um by 0.13 um and match poorly, so in some samples the hold re-acquires
+  well under the pulse's peak. out_pk_mv reaches 207.8 mV at slow_cold (limit 212 mV).
+- **Droop at fast_hot.** The two idle re-acquisition stacks leak like two more reset stacks at ff,
+  70 C, and the hold droops 37 mV a period instead of 29 mV, which lifts the regulated peak. At
+  fast_hot amp_ratio_db is 1.85 dB, against 1.25 dB before the re-acquisition.
