@@ -210,5 +210,5 @@ of xq. Raising the attack comparator's tail from 2 to 10 nA, so that attack_on c
   re-acquisition are 0.3 um by 0.13 um and match poorly, so in some samples the hold re-acquires
   well under the pulse's peak. out_pk_mv reaches 207.8 mV at slow_cold (limit 212 mV).
 - **Droop at fast_hot.** The two idle re-acquisition stacks leak like two more reset stacks at ff,
-  70 C, and the hold droops 37 mV a period instead of 29 mV, which lifts the regulated peak. At
+  70 C, and the hold droops 36 mV a period instead of 29 mV, which lifts the regulated peak. At
   fast_hot amp_ratio_db is 1.85 dB, against 1.25 dB before the re-acquisition.
