@@ -22,7 +22,7 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * INTEGRATOR
-xagc vdd 0 vpk vref porl vagc iba agc_integrator
+xagc vdd 0 vpk vref porl vagc iba iatk agc_integrator
 xwagc vagc 0 cparasitic c=20f
 vpk vpk_source 0 {vpk_level}
 rpk vpk_source vpk 10k

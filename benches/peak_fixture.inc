@@ -20,8 +20,8 @@ rbase ref_source ref 10k
 xpost vdd 0 out ref pop pon porl ibp postamp
 
 * PEAK DETECTOR AND ITS INTEGRATOR LOAD
-xpeak vdd 0 pop pon vref vpk porl ibk peak_detector
-xagc vdd 0 vpk vref porl vagc iba agc_integrator
+xpeak vdd 0 pop pon vref vpk porl ibk iatk peak_detector
+xagc vdd 0 vpk vref porl vagc iba iatk agc_integrator
 xwpk vpk 0 cparasitic c=10f
 xwagc vagc 0 cparasitic c=20f
 xwref vref 0 cparasitic c=20f

@@ -15,7 +15,7 @@ vddb vddb 0 {vdd}
 * The bias supply is steady from the operating point, because a run through the power-on trip near
 * 2 ms stalls the solver at this run's coarse steps. The run checks that IBA flows.
 * The held copy takes IBK, which comes from the same rppd multiplier as IBA through a like sink.
-xbias vddb 0 por_bias ibt ibc ibp iba_run ibk_run ibb bias
+xbias vddb 0 por_bias ibt ibc ibp ibk_run iba_run ibb bias
 xwpor por_bias 0 cparasitic c=30f
 vibb vddb ibb 0
 viba iba iba_run 0
@@ -51,13 +51,13 @@ vpor pors 0 pwl(0 {vdd} 1m {vdd} 1.01m 0 10m 0 10.01m {vdd} 11m {vdd} 11.01m 0
 + 14m 0 14.01m {vdd} 15m {vdd} 15.01m 0 18m 0 18.01m {vdd} 19m {vdd} 19.01m 0)
 rpor pors por 10k
 
-xagc vdd 0 vpk vref por vagc iba agc_integrator
+xagc vdd 0 vpk vref por vagc iba iatk agc_integrator
 
 * HELD COPY
 * VAGC held mid-range for the transconductance sweep and the capacitance.
 vpk2 vpk2 0 {vref}
 vhold vagc2 0 0.5 ac 1
-xagc2 vddh 0 vpk2 vref 0 vagc2 iba2 agc_integrator
+xagc2 vddh 0 vpk2 vref 0 vagc2 iba2 iatk2 agc_integrator
 
 .control
 set num_threads=1

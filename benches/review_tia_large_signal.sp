@@ -4,7 +4,7 @@ review_tia_large_signal: tia_core from 50 to 450 nA of light with VAGC at the to
 
 * TIA CORE AND INTEGRATOR
 xtia vdd 0 in out out vagc trim3 trim2 trim1 trim0 ibt ibc tia_core
-xagc vdd 0 vpk vref porl vagc iba agc_integrator
+xagc vdd 0 vpk vref porl vagc iba iatk agc_integrator
 
 .control
 set search_ok = 1

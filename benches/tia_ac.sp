@@ -4,7 +4,7 @@ tia_ac: transimpedance of tia_core at both ends of the AGC range
 
 * TIA CORE AND INTEGRATOR
 xtia vdd 0 in out out vagc trim3 trim2 trim1 trim0 ibt ibc tia_core
-xagc vdd 0 vpk vref porl vagc iba agc_integrator
+xagc vdd 0 vpk vref porl vagc iba iatk agc_integrator
 
 .control
 set wr_singlescale

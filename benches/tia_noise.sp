@@ -7,7 +7,7 @@ tia_noise: input-referred current noise of tia_core at maximum gain
 
 * TIA CORE AND INTEGRATOR AT THE BOTTOM OF ITS RANGE
 xtia vdd 0 in out out vagc trim3 trim2 trim1 trim0 ibt ibc tia_core
-xagc vdd 0 vpk vref porl vagc iba agc_integrator
+xagc vdd 0 vpk vref porl vagc iba iatk agc_integrator
 
 * RHIGH NOISE CHECK
 * A lone rhigh bar of the base segment's size, so the deck shows that the kit's rhigh is noisy in .noise.
