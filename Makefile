@@ -5,7 +5,10 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP := build/.setup
 
-.PHONY: channel test bench signoff review review-step review-large-signal review-trim-switch \
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: channel test bench signoff layout layout-picture review review-step review-large-signal review-trim-switch \
 	review-postamp review-buffer review-trim-70c review-agc-mid review-loop review-integrator
 
 # SET-UP
@@ -19,6 +22,12 @@ channel: $(SETUP)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
+
+# DRAWN TIA CORE
+layout:
+	rm -f build/gds/tia_core.gds
+	mkdir -p build/gds
+	klayout -zz -r layout/tia_core.py
 
 # ONE BENCH AT ONE CORNER, AND THE WHOLE SIGN-OFF
 bench: $(SETUP)

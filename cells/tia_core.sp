@@ -7,7 +7,8 @@ xmc TIA_OUT vcas d1 VSS sg13_lv_nmos w=6u l=1u ng=6 as=1.8p ad=1.8p ps=14u pd=14
 xlink IBC IBT VSS rppd w=0.5u l=2u b=0                                                ; joins both references into one diode
 xmpd IBT IBT VDD VDD sg13_lv_pmos w=2u l=4u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u        ; two 1u/4u units for IBT and IBC
 xrfil IBT pgate VSS rhigh w=0.5u l=6000u b=0                                           ; 19 MOhm
-xcfil pgate VDD cap_cmim w=82u l=82u                                                  ; 10 pF, 0.8 kHz with xrfil
+xcfil1 pgate VDD cap_cmim w=58u l=58u                                                 ; 10 pF in two, 0.8 kHz with xrfil
+xcfil2 pgate VDD cap_cmim w=58u l=58u                                                 ; one 82 um MIM would break MIM.g (5625 um2)
 xmpl TIA_OUT pgate VDD VDD sg13_lv_pmos w=25u l=4u ng=25 as=7.5p ad=7.5p ps=65u pd=65u  ; 25 units, 2.5 uA
 xmcm vcas pgate VDD VDD sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u         ; one unit, 100 nA into the cascode replica
 
@@ -36,8 +37,4 @@ xs0 r0 TRIM0 IN VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmt FB VAGC IN VSS sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; 50 to 70 kOhm at VAGC 0.85 to 0.90 V at slow_cold even with IN at 0.40 V
 xcf FB IN cap_cmim w=40.8u l=40.8u                                            ; 2.5 pF
 
-* WIRE LOADS
-xw1 IN VSS cparasitic c=15f
-xw2 TIA_OUT VSS cparasitic c=10f
-xw3 FB VSS cparasitic c=10f
 .ends

@@ -1,0 +1,270 @@
+import os
+
+import klayout.db as db
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("tia_core")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "Metal3.pin": (30, 2),
+}
+VIA_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+pcells = {}
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(layer(name)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def place(device, x, y, **params):
+    key = (device,) + tuple(sorted(params.items()))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(device, "SG13_dev", params)
+    top.insert(db.DCellInstArray(pcells[key].cell_index(), db.DTrans(x, y)))
+
+
+def via(x, y, bottom, upper):
+    place("via_stack", x, y, b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1)
+    for name in VIA_NAMES[VIA_NAMES.index(bottom) + 1:VIA_NAMES.index(upper)]:
+        rect(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)  # M2.d to M4.d minimum area
+
+
+def wire_v(x, y0, y1, name="Metal2", width=0.2):
+    rect(name, x - width / 2, y0, x + width / 2, y1)
+
+
+def wire_h(y, x0, x1, name="Metal3", width=0.3):
+    rect(name, x0, y - width / 2, x1, y + width / 2)
+
+
+def comb(track, points, ends=()):
+    # Metal2 risers from Metal1 points to one Metal3 track
+    xs = [x for x, _ in points] + list(ends)
+    for x, y in points:
+        via(x, y, "Metal1", "Metal2")
+        if abs(track - y) < 0.6:
+            wire_v(x, (y + track) / 2 - 0.4, (y + track) / 2 + 0.4)
+        else:
+            wire_v(x, y, track)
+        via(x, track, "Metal2", "Metal3")
+    wire_h(track, min(xs) - 0.15, max(xs) + 0.15)
+
+
+def riser(x, tracks):
+    for y in tracks:
+        via(x, y, "Metal3", "Metal4")
+    wire_v(x, min(tracks), max(tracks), "Metal4", 0.3)
+
+
+def label(text, x, y):
+    rect("Metal3.pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    top.shapes(layer("Metal3.pin")).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def mos(device, x, y, w, l, gate_up=True):
+    # One finger; returns left, right and gate contact points on Metal1
+    place(device, x, y, w=f"{w}u", l=f"{l}u", ng="1")
+    center = x + 0.34 + l / 2
+    edge, sign = (y + w, 1) if gate_up else (y, -1)
+    rect("GatPoly", x + 0.34, edge, x + 0.34 + l, edge + sign * 0.48)
+    rect("Cont", center - 0.08, edge + sign * 0.25, center + 0.08, edge + sign * 0.41)
+    rect("Metal1", center - 0.25, edge + sign * 0.2, center + 0.25, edge + sign * 0.46)
+    return (x + 0.15, y + w / 2), (x + l + 0.53, y + w / 2), (center, edge + sign * 0.33)
+
+
+def bars(x, y, count, length, enter_top=True, pitch=0.8):
+    # Series rhigh bars joined by Metal1 at alternate ends; returns the entry head and the
+    # head after each bar
+    heads = []
+    for k in range(count):
+        place("rhigh", x + k * pitch, y, w="0.5u", l=f"{length}u", b="0")
+        low = (k % 2 == 0) == enter_top
+        head_y = y - 0.28 if low else y + length + 0.28
+        if k + 1 < count:
+            rect("Metal1", x + k * pitch + 0.02, head_y - 0.13, x + (k + 1) * pitch + 0.48, head_y + 0.13)
+            heads.append((x + k * pitch + 0.65, head_y))
+        else:
+            heads.append((x + k * pitch + 0.25, head_y))
+    return (x + 0.25, y + length + 0.28 if enter_top else y - 0.28), heads
+
+
+def mim(x, y, side):
+    place("cmim", x, y, w=f"{side}u", l=f"{side}u")
+    return x, y, x + side, y + side
+
+
+# RISERS BETWEEN BLOCKS
+X_VDD, X_PGATE, X_IBT, X_OUT, X_VCAS = 103.0, 104.0, 105.0, 106.0, 107.0
+X_PORT_LEFT, X_PORT_RIGHT = -6.0, 110.0
+
+# LOAD-GATE FILTER
+# xrfil is 150 bars of 40 um; xcfil is two 58 um MIMs over it, because one 82 um MIM breaks MIM.g
+Y_IBT, Y_VDD_F, Y_PGATE_F = 50.5, 52.0, 54.0
+ibt_head, heads = bars(1.0, 0.0, 150, 40)
+comb(Y_IBT, [ibt_head], ends=(-2.75, X_IBT))
+comb(Y_PGATE_F, [heads[-1]], ends=(21.0, X_PGATE))
+for x in (2.0, 61.7):
+    mim(x, -9.0, 58)
+    rect("TopMetal1", x + 19.0, 48.0, x + 21.0, 54.9)
+    via(x + 20.0, Y_PGATE_F, "Metal3", "TopMetal1")
+    rect("Metal5", x + 38.0, 49.0, x + 40.0, 52.4)
+    via(x + 39.0, Y_VDD_F, "Metal3", "Metal5")
+wire_h(Y_VDD_F, 40.85, X_VDD + 0.15)
+
+# REFERENCE LINK
+place("rppd", -3.0, 46.0, w="0.5u", l="2u", b="0")
+comb(Y_IBT, [(-2.75, 48.28)])
+Y_IBC = 44.0
+comb(Y_IBC, [(-2.75, 45.72)], ends=(X_PORT_LEFT,))
+label("IBC", X_PORT_LEFT, Y_IBC)
+label("IBT", -2.75, Y_IBT)
+
+# PMOS LOAD MIRROR
+# Two rows of 1u/4u units with dummies at both ends; row B is offset so that no two risers share a column
+Y_ROW_A, Y_ROW_B = 60.0, 65.0
+Y_GATE_IBT_A, Y_GATE_A = 57.0, 58.2
+Y_VDD, Y_OUT_P, Y_IBT_P, Y_VCAS_P = 62.1, 62.9, 63.6, 64.3
+Y_GATE_B, Y_GATE_IBT_B = 67.3, 68.3
+ROWS = [("DLLLLLLPLLLLLLMD", 2.0, Y_ROW_A, False, {"P": Y_GATE_IBT_A, "L": Y_GATE_A, "M": Y_GATE_A}),
+        ("DLLLLLLPLLLLLLLD", 4.2, Y_ROW_B, True, {"P": Y_GATE_IBT_B, "L": Y_GATE_B, "M": Y_GATE_B})]
+DRAINS = {"D": Y_VDD, "L": Y_OUT_P, "P": Y_IBT_P, "M": Y_VCAS_P}
+rect("NWell", 0.5, Y_ROW_A - 0.31, 95.0, Y_ROW_B + 1.31)
+place("ntap1", 1.0, Y_VDD - 0.5, w="93u", l="1u")
+nets = {Y_VDD: [(1.5, Y_VDD), (93.5, Y_VDD)]}
+for pattern, x0, y, gate_up, gates in ROWS:
+    for k, role in enumerate(pattern):
+        x = x0 + 5.5 * k
+        left, right, gate = mos("pmos", x, y, 1, 4, gate_up)
+        nets.setdefault(Y_VDD, []).append(left)
+        nets.setdefault(DRAINS[role], []).append(right)
+        if role == "D":
+            sign = 1 if gate_up else -1
+            edge = y + 1 if gate_up else y
+            rect("Metal1", x + 0.07, edge + sign * 0.2, gate[0] + 0.25, edge + sign * 0.46)
+            rect("Metal1", x + 0.07, edge, x + 0.23, edge + sign * 0.46)
+        else:
+            nets.setdefault(gates[role], []).append(gate)
+RISERS = {Y_VDD: X_VDD, Y_OUT_P: X_OUT, Y_IBT_P: X_IBT, Y_VCAS_P: X_VCAS, Y_GATE_A: X_PGATE,
+          Y_GATE_B: X_PGATE, Y_GATE_IBT_A: X_IBT, Y_GATE_IBT_B: X_IBT}
+for track, points in nets.items():
+    comb(track, points, ends=(RISERS[track],))
+label("VDD", 1.5, Y_VDD)
+
+# NMOS CORE
+Y_BASE = 72.0
+Y_TRIM = [Y_BASE + 0.5, Y_BASE + 1.1, Y_BASE + 1.7, Y_BASE + 2.3]
+Y_R = [Y_BASE + 8.3, Y_BASE + 8.9, Y_BASE + 9.5, Y_BASE + 10.1]
+Y_IN = Y_BASE + 10.7
+Y_VSS, Y_D1, Y_OUT, Y_VCAS, Y_NC = (Y_BASE + d for d in (14.8, 15.5, 16.2, 19.3, 20.0))
+Y_FB, Y_IN_TOP, Y_VAGC = Y_BASE + 28.0, Y_BASE + 28.8, Y_BASE + 33.3
+
+# GUARD RING
+# Corner pieces overlap by whole contact pitches, so the ptap1 contacts coincide there
+ring_low, ring_high = Y_BASE + 9.0, Y_BASE + 20.56
+place("ptap1", -0.5, ring_low, w="26.5u", l="1u")
+place("ptap1", -0.5, ring_high, w="26.5u", l="1u")
+place("ptap1", -0.5, ring_low, w="1u", l="12.56u")
+place("ptap1", 25.0, ring_low, w="1u", l="12.56u")
+
+# INPUT DEVICE
+X_M1, Y_M1 = 2.0, Y_BASE + 11.03
+place("nmos", X_M1, Y_M1, w="12u", l="4u", ng="4")
+rect("GatPoly", X_M1 + 0.34, Y_M1 - 0.48, X_M1 + 17.48, Y_M1 - 0.18)
+for finger in range(4):
+    center = X_M1 + 2.34 + 4.38 * finger
+    rect("Cont", center - 0.08, Y_M1 - 0.41, center + 0.08, Y_M1 - 0.25)
+rect("Metal1", X_M1 + 2.01, Y_M1 - 0.46, X_M1 + 15.81, Y_M1 - 0.2)
+m1_gate = (X_M1 + 9.0, Y_M1 - 0.33)
+strips = [(X_M1 + 0.15 + 4.38 * k, Y_M1 + 1.5) for k in range(5)]
+
+# CASCODE AND ITS GATE STACK
+Y_CAS = Y_BASE + 17.0
+X_CAS = X_M1 + 0.6
+cascode = [mos("nmos", X_CAS + 2.2 * k, Y_CAS, 1, 1) for k in range(10)]
+for k in range(6, 9):
+    rect("Metal1", X_CAS + 2.2 * k + 1.45, Y_CAS, X_CAS + 2.2 * (k + 1) + 0.23, Y_CAS + 1)
+comb(Y_VSS, strips[0::2] + [(0.0, Y_VSS)])
+comb(Y_D1, strips[1::2] + [unit[0] for unit in cascode[:6]])
+comb(Y_OUT, [unit[1] for unit in cascode[:6]], ends=(X_OUT,))
+comb(Y_VCAS, [unit[2] for unit in cascode] + [cascode[6][0]], ends=(-8.0, X_VCAS))
+label("VSS", 0.0, Y_VSS)
+label("TIA_OUT", X_OUT - 1.0, Y_OUT)
+
+# CASCODE BIAS RESISTOR AND GATE CAPACITOR
+rc_start, rc_heads = bars(-1.0, Y_BASE + 22.6, 34, 10, enter_top=False)
+rect("Metal1", 25.42, ring_high + 0.9, 25.88, rc_heads[-1][1] + 0.13)
+comb(Y_NC, [cascode[9][1], rc_start])
+mim(-13.0, Y_BASE + 10.0, 10)
+rect("Metal5", -2.6, Y_BASE + 12.2, 0.35, Y_BASE + 12.8)
+via(0.0, Y_BASE + 12.5, "Metal1", "Metal5")
+rect("TopMetal1", -9.0, Y_BASE + 19.0, -7.0, Y_BASE + 22.4)
+via(-8.0, Y_BASE + 21.5, "Metal3", "TopMetal1")
+wire_v(-8.0, Y_VCAS, Y_BASE + 21.5, "Metal3", 0.3)
+
+# FEEDBACK RESISTOR
+# Rf is 32 unit bars in series (xrb 17, xr3 8, xr2 4, xr1 2, xr0 1), entered from FB at the top of bar 0
+X_RF, Y_RF = 30.0, Y_BASE + 12.0
+fb_head, rf_heads = bars(X_RF, Y_RF, 32, 14.8)
+taps = [rf_heads[16], rf_heads[24], rf_heads[28], rf_heads[30]]
+in_head = rf_heads[31]
+
+# TRIM SWITCHES
+switches = [mos("nmos", X_RF + x, Y_BASE + 3.5, 4, 0.5, gate_up=False) for x in (14.0, 15.8, 17.6, 20.5)]
+X_SPINE = X_RF + 26.1
+nodes = [[taps[0], switches[0][0]], [taps[1], switches[0][1], switches[1][0]],
+         [taps[2], switches[1][1], switches[2][0]], [taps[3], switches[2][1], switches[3][0]]]
+for track, points in zip(Y_R, nodes):
+    comb(track, points)
+# Local substrate ties keep every switch within 20 um of a tie (LU.b)
+for x in (X_RF + 12.5, X_RF + 22.4):
+    place("ptap1", x, Y_BASE + 3.5, w="1u", l="4u")
+comb(Y_BASE - 0.2, [(X_RF + 13.0, Y_BASE + 5.5), (X_RF + 22.9, Y_BASE + 5.5), (24.0, ring_low + 0.5)])
+for k, (track, switch) in enumerate(zip(Y_TRIM, switches)):
+    comb(track, [switch[2]], ends=(X_PORT_RIGHT,))
+    label(f"TRIM{3 - k}", X_PORT_RIGHT, track)
+
+# INPUT NODE
+comb(Y_IN, [switches[3][1], m1_gate], ends=(X_SPINE,))
+via(X_SPINE, Y_IN, "Metal2", "Metal3")
+via(X_SPINE, Y_IN_TOP, "Metal2", "Metal3")
+wire_v(X_SPINE, Y_IN, Y_IN_TOP)
+label("IN", X_M1 + 10.5, Y_IN)
+
+# GAIN CONTROL DEVICE
+mt_left, mt_right, mt_gate = mos("nmos", X_RF + 0.85, Y_BASE + 30.0, 2, 8)
+comb(Y_IN_TOP, [mt_right, in_head], ends=(X_SPINE,))
+comb(Y_FB, [mt_left, fb_head], ends=(X_RF + 27.5,))
+label("FB", X_RF + 0.25, Y_FB)
+via(*mt_gate, "Metal1", "Metal2")
+wire_v(mt_gate[0], mt_gate[1], Y_VAGC)
+via(mt_gate[0], Y_VAGC, "Metal2", "Metal3")
+wire_h(Y_VAGC, X_PORT_LEFT - 0.15, mt_gate[0] + 0.15)
+label("VAGC", X_PORT_LEFT, Y_VAGC)
+
+# FEEDBACK CAPACITOR
+# Top plate (FB) leaves to the left on TopMetal1, bottom plate (IN) on Metal5 to the spine
+cf_x, cf_y = X_RF + 29.0, Y_BASE + 6.0
+mim(cf_x, cf_y, 40.8)
+rect("TopMetal1", X_RF + 26.68, Y_BASE + 27.1, cf_x + 0.5, Y_BASE + 28.9)
+via(X_RF + 27.5, Y_FB, "Metal3", "TopMetal1")
+rect("Metal5", X_SPINE - 0.3, Y_BASE + 20.2, cf_x - 0.5, Y_BASE + 20.8)
+via(X_SPINE, Y_BASE + 20.5, "Metal2", "Metal5")
+
+# LINKS BETWEEN BLOCKS
+riser(X_VDD, [Y_VDD_F, Y_VDD])
+riser(X_PGATE, [Y_PGATE_F, Y_GATE_A, Y_GATE_B])
+riser(X_IBT, [Y_IBT, Y_GATE_IBT_A, Y_IBT_P, Y_GATE_IBT_B])
+riser(X_OUT, [Y_OUT_P, Y_OUT])
+riser(X_VCAS, [Y_VCAS_P, Y_VCAS])
+
+os.makedirs("build/gds", exist_ok=True)
+top.flatten(True)
+layout.write("build/gds/tia_core.gds")
