@@ -29,6 +29,9 @@ layout:
 	mkdir -p build/gds
 	klayout -zz -r layout/tia_core.py
 
+layout-picture: layout
+	klayout -zz -r layout/tia_core_picture.py
+
 # ONE BENCH AT ONE CORNER, AND THE WHOLE SIGN-OFF
 bench: $(SETUP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
