@@ -102,14 +102,17 @@ def mim(x, y, side):
 
 
 # RISERS BETWEEN BLOCKS
-X_VDD, X_PGATE, X_IBT, X_OUT, X_VCAS = 103.0, 104.0, 105.0, 106.0, 107.0
+X_VDD, X_PGATE, X_IBT, X_OUT, X_VCAS, X_LD = 103.0, 104.0, 105.0, 106.0, 107.0, 108.0
 X_PORT_LEFT, X_PORT_RIGHT = -6.0, 110.0
 
 # LOAD-GATE FILTER
-# xrfil is 150 bars of 40 um; xcfil is two 58 um MIMs over it, because one 82 um MIM breaks MIM.g
+# xrfil is 150 bars of 40 um in an n-well on VDD, so its body is VDD. xcfil is two 58 um MIMs over
+# it, because one 82 um MIM would break MIM.g.
 Y_IBT, Y_VDD_F, Y_PGATE_F = 50.5, 52.0, 54.0
+rect("NWell", 0.0, -1.2, 121.7, 43.6)
+place("ntap1", 3.0, 42.0, w="115u", l="1u")
 ibt_head, heads = bars(1.0, 0.0, 150, 40)
-comb(Y_IBT, [ibt_head], ends=(-2.75, X_IBT))
+comb(Y_IBT, [ibt_head], ends=(X_PORT_LEFT, X_IBT))
 comb(Y_PGATE_F, [heads[-1]], ends=(21.0, X_PGATE))
 for x in (2.0, 61.7):
     mim(x, -9.0, 58)
@@ -117,26 +120,20 @@ for x in (2.0, 61.7):
     via(x + 20.0, Y_PGATE_F, "Metal3", "TopMetal1")
     rect("Metal5", x + 38.0, 49.0, x + 40.0, 52.4)
     via(x + 39.0, Y_VDD_F, "Metal3", "Metal5")
-wire_h(Y_VDD_F, 40.85, X_VDD + 0.15)
-
-# REFERENCE LINK
-place("rppd", -3.0, 46.0, w="0.5u", l="2u", b="0")
-comb(Y_IBT, [(-2.75, 48.28)])
-Y_IBC = 44.0
-comb(Y_IBC, [(-2.75, 45.72)], ends=(X_PORT_LEFT,))
-label("IBC", X_PORT_LEFT, Y_IBC)
-label("IBT", -2.75, Y_IBT)
+comb(Y_VDD_F, [(41.0, 42.5), (100.7, 42.5)], ends=(X_VDD,))
+label("IBT", X_PORT_LEFT, Y_IBT)
 
 # PMOS LOAD MIRROR
 # Two rows of 1u/4u units with dummies at both ends; row B is offset so that no two risers share a column
-Y_ROW_A, Y_ROW_B = 60.0, 65.0
+Y_ROW_A, Y_ROW_B, Y_ROW_C = 60.0, 65.0, 70.0
 Y_GATE_IBT_A, Y_GATE_A = 57.0, 58.2
-Y_VDD, Y_OUT_P, Y_IBT_P, Y_VCAS_P = 62.1, 62.9, 63.6, 64.3
-Y_GATE_B, Y_GATE_IBT_B = 67.3, 68.3
+Y_VDD, Y_LD_P, Y_IBT_P, Y_VCAS_P = 62.1, 62.9, 63.6, 64.3
+Y_GATE_B, Y_GATE_IBT_B, Y_IBC = 67.3, 68.3, 69.0
+Y_LD, Y_OUT_C, Y_VDD_C = 75.8, 76.6, 77.4
 ROWS = [("DLLLLLLPLLLLLLMD", 2.0, Y_ROW_A, False, {"P": Y_GATE_IBT_A, "L": Y_GATE_A, "M": Y_GATE_A}),
-        ("DLLLLLLPLLLLLLLD", 4.2, Y_ROW_B, True, {"P": Y_GATE_IBT_B, "L": Y_GATE_B, "M": Y_GATE_B})]
-DRAINS = {"D": Y_VDD, "L": Y_OUT_P, "P": Y_IBT_P, "M": Y_VCAS_P}
-rect("NWell", 0.5, Y_ROW_A - 0.31, 95.0, Y_ROW_B + 1.31)
+        ("DLLLLLLLLLLLLLD", 4.2, Y_ROW_B, True, {"L": Y_GATE_B})]
+DRAINS = {"D": Y_VDD, "L": Y_LD_P, "P": Y_IBT_P, "M": Y_VCAS_P}
+rect("NWell", 0.5, Y_ROW_A - 0.31, 95.0, Y_ROW_C + 5.31)
 place("ntap1", 1.0, Y_VDD - 0.5, w="93u", l="1u")
 nets = {Y_VDD: [(1.5, Y_VDD), (93.5, Y_VDD)]}
 for pattern, x0, y, gate_up, gates in ROWS:
@@ -152,14 +149,27 @@ for pattern, x0, y, gate_up, gates in ROWS:
             rect("Metal1", x + 0.07, edge, x + 0.23, edge + sign * 0.46)
         else:
             nets.setdefault(gates[role], []).append(gate)
-RISERS = {Y_VDD: X_VDD, Y_OUT_P: X_OUT, Y_IBT_P: X_IBT, Y_VCAS_P: X_VCAS, Y_GATE_A: X_PGATE,
-          Y_GATE_B: X_PGATE, Y_GATE_IBT_A: X_IBT, Y_GATE_IBT_B: X_IBT}
+
+# LOAD CASCODE AND ITS DIODE
+for k in range(5):
+    left, right, gate = mos("pmos", 2.0 + 2.5 * k, Y_ROW_C, 5, 1, gate_up=False)
+    nets.setdefault(Y_LD, []).append(left)
+    nets.setdefault(Y_OUT_C, []).append(right)
+    nets.setdefault(Y_IBC, []).append(gate)
+left, right, gate = mos("pmos", 16.0, Y_ROW_C, 0.5, 32, gate_up=False)
+nets.setdefault(Y_VDD_C, []).append(left)
+nets[Y_IBC] += [right, gate]
+
+RISERS = {Y_VDD: X_VDD, Y_LD_P: X_LD, Y_IBT_P: X_IBT, Y_VCAS_P: X_VCAS, Y_GATE_A: X_PGATE,
+          Y_GATE_B: X_PGATE, Y_GATE_IBT_A: X_IBT, Y_LD: X_LD, Y_OUT_C: X_OUT, Y_VDD_C: X_VDD,
+          Y_IBC: X_PORT_LEFT}
 for track, points in nets.items():
     comb(track, points, ends=(RISERS[track],))
 label("VDD", 1.5, Y_VDD)
+label("IBC", X_PORT_LEFT, Y_IBC)
 
 # NMOS CORE
-Y_BASE = 72.0
+Y_BASE = 82.0
 Y_TRIM = [Y_BASE + 0.5, Y_BASE + 1.1, Y_BASE + 1.7, Y_BASE + 2.3]
 Y_R = [Y_BASE + 8.3, Y_BASE + 8.9, Y_BASE + 9.5, Y_BASE + 10.1]
 Y_IN = Y_BASE + 10.7
@@ -259,11 +269,12 @@ rect("Metal5", X_SPINE - 0.3, Y_BASE + 20.2, cf_x - 0.5, Y_BASE + 20.8)
 via(X_SPINE, Y_BASE + 20.5, "Metal2", "Metal5")
 
 # LINKS BETWEEN BLOCKS
-riser(X_VDD, [Y_VDD_F, Y_VDD])
+riser(X_VDD, [Y_VDD_F, Y_VDD, Y_VDD_C])
 riser(X_PGATE, [Y_PGATE_F, Y_GATE_A, Y_GATE_B])
-riser(X_IBT, [Y_IBT, Y_GATE_IBT_A, Y_IBT_P, Y_GATE_IBT_B])
-riser(X_OUT, [Y_OUT_P, Y_OUT])
+riser(X_IBT, [Y_IBT, Y_GATE_IBT_A, Y_IBT_P])
+riser(X_OUT, [Y_OUT_C, Y_OUT])
 riser(X_VCAS, [Y_VCAS_P, Y_VCAS])
+riser(X_LD, [Y_LD_P, Y_LD])
 
 os.makedirs("build/gds", exist_ok=True)
 top.flatten(True)
