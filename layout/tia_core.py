@@ -46,7 +46,7 @@ def wire_h(y, x0, x1, name="Metal3", width=0.3):
 
 
 def comb(track, points, ends=()):
-    # Metal2 risers from Metal1 points to one Metal3 track
+    # Metal2 stubs from Metal1 points to one Metal3 track
     xs = [x for x, _ in points] + list(ends)
     for x, y in points:
         via(x, y, "Metal1", "Metal2")
@@ -98,7 +98,6 @@ def bars(x, y, count, length, enter_top=True, pitch=0.8):
 
 def mim(x, y, side):
     place("cmim", x, y, w=f"{side}u", l=f"{side}u")
-    return x, y, x + side, y + side
 
 
 # RISERS BETWEEN BLOCKS

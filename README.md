@@ -102,7 +102,9 @@ make channel    # the 60-pulse channel bench at tt, printing its figures
 make test       # the tests of the measurement package
 ```
 
-`make bench BENCH=tia_ac CORNER=slow_cold` runs one bench at one corner, `make signoff` runs the
+`make layout` draws tia_core from the kit's PCells with KLayout into build/gds/tia_core.gds, which
+both configurations read, so it must run before any sign-off; `make layout-picture` then redraws
+doc/tia_core_layout.png. `make bench BENCH=tia_ac CORNER=slow_cold` runs one bench at one corner, `make signoff` runs the
 whole sign-off (`signoff run signoff/griplight.toml`), and the `review-*` targets run the checks
 outside CI that doc/design_review.rst records. Only a run whose last line is SIGNOFF PASS is signed
 off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN.

@@ -145,6 +145,27 @@ Cause: the pulse-to-pulse loop gain at the steepest point exceeded one at the fa
 Fix: 72 pF, so tau is about 2.8 ms at tt. The same run then settled in 4.5 and 9.5 ms, and the
 40 to 400 nA step at slow_cold took 15.5 ms instead of 14.5 ms.
 
+## TIA core layout
+
+**One MIM for xcfil broke MIM.g.** The kit allows at most 5625 um2 of MIM in one device, and the
+82 um square of xcfil has 6724 um2. Fix: two 58 um MIMs in parallel (xcfil1, xcfil2, 10.1 pF
+together), drawn over the filter resistor.
+
+**The first cut failed nine DRC rules.** The poly strap across the four gates of M1 touched the
+source and drain diffusion (Gat.d, Cnt.f), so it now runs 0.18 um below the active. The via stacks
+left their Metal2 to Metal4 pads under the minimum area (M2.d to M4.d), so every stack gets a
+0.4 um square on its inner layers. Two Via2 cuts of d1 landed 0.02 um apart and merged (V2.a), so
+the cascode row moved 0.6 um. The top plates of the two filter MIMs were 1.24 um apart (TM1.b
+1.64 um). The trim switches lay more than 20 um from a substrate tie (LU.b), so two ptap1 ties wired
+to VSS sit beside them.
+
+**The extracted core's operating point took 100 s at slow_cold.** In the trim search at ss and
+27 C the 149 inner nodes of the filter meander gave a singular matrix, dynamic and true gmin
+stepping failed, and only source stepping converged, so one core_zt run at slow_cold ran for more
+than 8 minutes. The schematic, with one 6000 um resistor, never showed it. Fix: `rshunt=1e14` in
+the simulator options of both configurations, which brings the operating point to 2.5 s and moves
+the filtered gate by 0.04 mV at slow_cold.
+
 ## Open
 
 - **Top of VAGC lower in MT resistance than planned.** The replica of IN in agc_integrator is fed
