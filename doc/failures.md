@@ -162,9 +162,10 @@ to VSS sit beside them.
 **The extracted core's operating point took 100 s at slow_cold.** In the trim search at ss and
 27 C the 149 inner nodes of the filter meander gave a singular matrix, dynamic and true gmin
 stepping failed, and only source stepping converged, so one core_zt run at slow_cold ran for more
-than 8 minutes. The schematic, with one 6000 um resistor, never showed it. Fix: `rshunt=1e14` in
+than 8 minutes. The schematic, with one 6000 um resistor, never showed it. Fix: `rshunt=1e13` in
 the simulator options of both configurations, which brings the operating point to 2.5 s and moves
-the filtered gate by 0.04 mV at slow_cold.
+the filtered gate by 0.4 mV (ss, 27 C). The core's figures moved by under 0.05 dB. A tenth of that
+conductance moved the gate by 0.04 mV but made tia_loop run four times longer at tt.
 
 ## Open
 
