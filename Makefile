@@ -9,9 +9,12 @@ CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop review_postamp_dc \
 	review_buffer_gain review_integrator
 
-.PHONY: channel test bench signoff review review-step review-large-signal review-trim-switch \
-	review-postamp review-buffer review-trim-70c review-agc-mid review-loop review-integrator \
-	review-crossings review-channel-skew review-noise
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: channel test bench signoff layout layout-picture review review-step review-large-signal \
+	review-trim-switch review-postamp review-buffer review-trim-70c review-agc-mid review-loop \
+	review-integrator review-crossings review-channel-skew review-noise
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -24,6 +27,15 @@ channel: $(SETUP)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
+
+# DRAWN TIA CORE
+layout:
+	rm -f build/gds/tia_core.gds
+	mkdir -p build/gds
+	klayout -zz -r layout/tia_core.py
+
+layout-picture: layout
+	klayout -zz -r layout/tia_core_picture.py
 
 # ONE BENCH AT ONE CORNER, AND THE WHOLE SIGN-OFF
 bench: $(SETUP)
