@@ -61,6 +61,12 @@ if $search_fault eq 1
   quit 1
 end
 
+* The codes step by about 0.35 dB, so a best code more than 1 dB off means a wrong operating point.
+if $best_error gt 1
+  echo "error: no trim code comes within 1 dB of 120 dBOhm (best $best_db dBOhm)"
+  quit 1
+end
+
 let best = $best_code
 let bit3 = floor(best / 8)
 let bit2 = floor(best / 4) - 2 * floor(best / 8)

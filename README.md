@@ -39,10 +39,10 @@ the device. `cells/channel.sp` wires them.
 
 | Cell | Contents |
 |---|---|
-| tia_core | long low-threshold M1 with an NMOS cascode and a PMOS load; Rf of rhigh with four NMOS trim bypass switches; MT (2 um by 8 um); Cf |
+| tia_core | long low-threshold M1 with an NMOS cascode; PMOS load of 25 unit fingers, cascoded, whose gate is filtered by 19 MOhm of rhigh and 10 pF of MIM so the bias noise stays out of TIA_OUT; Rf of rhigh unit bars with four NMOS trim bypass switches; MT (2 um by 8 um); Cf. Drawn by layout/tia_core.py (18807 um2) |
 | postamp | PMOS pair with rhigh degeneration and rhigh loads, gain 4; baseline filter of 32 MOhm rhigh and 17 pF with a fast-settle switch |
-| peak_detector | current-mode error between POP - PON and the held peak, rectified into a 10 pF hold; 150 pA bleed from the rppd reference; clamp at about 1.3 VREF; at each pulse a timed sink takes about 50 mV off the hold and the charge path re-acquires the pulse's own peak; reset |
-| agc_integrator | transconductor from VPK and VREF into 72 pF (about 3.8 ms at tt), attack path fed by a copy of the hold's charge current while an overload pulse charges the hold above about 1.25 VREF; VAGC held between a bottom and a top set by replicas of MT |
+| peak_detector | current-mode error between POP - PON and the held peak, rectified into a 10 pF hold; 150 pA bleed from the rppd reference; clamp at about 1.3 VREF; at each pulse a timed sink takes about 40 mV off the hold and the charge path re-acquires the pulse's own peak; reset |
+| agc_integrator | transconductor from VPK and VREF into 72 pF (about 3.8 ms at tt), attack path fed by a copy of the hold's charge current while an overload pulse charges the hold above about 1.6 VREF; VAGC held between a bottom and a top set by replicas of MT |
 | bias | weak-inversion beta multipliers with rhigh (constant gm) and rppd (AGC timing), each with a start-up valid in DC; about 2 ms power-on reset |
 | output_buffer | two PMOS source followers, each in its own n-well tied to its source |
 
