@@ -86,6 +86,7 @@ review-crossings: $(SETUP)
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim $(REVIEW) $$bench --corner $$corner -j $(JOBS) || status=1; done; done; exit $$status
 
+# Nominal runs only: the mismatch rows are judged at their own corners in the sign-off.
 review-channel-skew: $(SETUP)
 	status=0; for corner in ss_bcs ff_wcs; do \
-		signoff sim $(REVIEW) channel --corner $$corner -j $(JOBS) || status=1; done; exit $$status
+		signoff sim $(REVIEW) channel --corner $$corner --samples 0 -j $(JOBS) || status=1; done; exit $$status

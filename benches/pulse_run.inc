@@ -2,6 +2,11 @@
 * The including deck also sets the shell variable pulse_stop.
 .include channel_fixture.inc
 
+* With the default trtol one to three of ten slow_cold mismatch samples stopped with "timestep too
+* small" at the power-on release. The startup bench keeps the default, because trtol=1 stalls its
+* slow start with the start-up device off.
+.options trtol=1
+
 .control
 save outp outn vdd vdd#branch temper_probe xchan.tia_out xchan.ref xchan.vpk xchan.vagc xchan.por
 tran 1u $pulse_stop 0 2u

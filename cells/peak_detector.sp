@@ -31,10 +31,9 @@ xmn np nn VSS VSS sg13_lv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xoff1 np nref no VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xoff2 no nref VSS VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xq pc np ql VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u         ; on once np rises; short, so it leaks only pA with np at VSS
-* The charge current is limited to about 40 nA times four, 16 mV/us on the hold, because np swings far
-* on a large error and an unlimited charge overshoots the peak by tens of mV. The limit stays well
-* above the timed sink below, so a sample whose timer runs long cannot hold the peak down.
-xlim ql nref VSS VSS sg13_lv_nmos w=32u l=16u ng=32 as=9.6p ad=9.6p ps=66u pd=66u     ; 32 units of the bleed reference, 40 nA
+* The charge current is limited to about 20 nA times four, 8 mV/us on the hold, because np swings far
+* on a large error and an unlimited charge overshoots the peak by tens of mV.
+xlim ql nref VSS VSS sg13_lv_nmos w=16u l=16u ng=16 as=4.8p ad=4.8p ps=34u pd=34u     ; sixteen units of the bleed reference, 20 nA
 xpc pc pc VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * The pull-up takes the first 0.6 nA of xq, so its leakage at ff, 70 C does not reach VPK.
 xnu1 pu nref nu VSS sg13_lv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u          ; two units of the bleed reference in series, 0.6 nA
@@ -43,7 +42,7 @@ xpud pu pu VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpu pc pu VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * The output is narrow, because sg13_lv_pmos leaks about 30 pA/um at zero drive at ff, 70 C, and the
 * output's leakage into VPK must stay well under the bleed.
-xpo1 po pc VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u            ; four times the error into the hold capacitor, 160 nA at most with xlim
+xpo1 po pc VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u            ; four times the error into the hold capacitor, 80 nA at most with xlim
 xpo2 VPK pc po VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * ATTACK COPY

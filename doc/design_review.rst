@@ -102,3 +102,87 @@ they came out, failures too.
      - As R8.
      - As R8, and tia_ac fails on an inverted transimpedance.
      - As R8.
+
+Review of the typical channel
+-----------------------------
+
+The channel on transistors was reviewed by reading its netlists and the waveforms of the 60-pulse
+run at tt, at slow_cold with ten fixed-seed mismatch samples, and at two crossings. Every binding row
+was met on schematics. The five findings below were fixed on the schematics and on the drawn core.
+The figures come from the whole sign-off run named under the table unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and recorded result
+   * - R11
+     - After the 40 to 400 nA step the output dipped 5.4 dB at slow_cold and 7.7 dB in a mismatch
+       sample, for five to nine pulses, and one sample settled in 22.5 ms. The held peak sat at the
+       clamp after the overload and only bled, so the integrator and the attack path went on
+       cutting the gain.
+     - Thin margin on agc_settle at slow_cold; lost pulses after every large step.
+     - At each pulse a timed sink takes about 40 mV off the hold and the charge path re-acquires
+       the pulse's own peak. The attack is a copy of the hold's charge current, passed on only
+       while an overload pulse drives the hold above about 1.6 VREF. Integrator 19 nS. Charge
+       limit 160 nA, above any sink.
+     - Project rows agc_undershoot, agc_undershoot_mismatch and agc_settle_mismatch (slow_cold,
+       ten samples); agc_mid at the three corners; ``make review-step`` and ``make review-agc-mid``.
+       R11_RESULT
+   * - R12
+     - in_pa_rthz was 0.436 to 0.465 pA/rtHz against the plan's 0.2. The three largest shares of
+       the output noise power at tt were the bias cell's rhigh-multiplier PMOS pair xpa1 and xpa2
+       (21 % and 19 %) and the load diode xmpd (15 %), copied 25 times by the load mirror.
+     - Margin; the limit held.
+     - The load's gate is filtered by 19 MOhm of rhigh in a VDD n-well and 10 pF of MIM, the
+       cascode replica is fed from one unit of the filtered mirror, and the load is cascoded from
+       IBC, which keeps the supply rejection (see the design failure notes).
+     - tia_noise on the extracted core at the three corners; ``make review-noise`` prints the three
+       largest shares. R12_RESULT
+   * - R13
+     - The load diode was one 2 um finger against the load's 5 um fingers, and the cascode
+       replica was 2 um long against the cascode's 1 um.
+     - Matching in the drawn core.
+     - The PMOS mirror is 27 units of 1 um by 4 um (diode 1, load 25, cascode feed 1), the NMOS
+       cascode six units of 1 um by 1 um against a replica of four in series, and Rf 32 unit bars
+       of 0.5 um by 14.8 um. The layout interdigitates the PMOS units with dummies at both ends.
+     - LVS of tia_core in signoff/tia_core.toml (units merged by netgen). R13_RESULT
+   * - R14
+     - The three tia benches repeated one fixture, two review benches took their reference from a
+       B-source, and the startup bench printed its intermediate measures.
+     - Bench hygiene.
+     - benches/tia_fixture.inc; review_postamp_dc, review_buffer_gain and review_integrator fed
+       from the bias cell; the startup bench's measures are quiet.
+     - tia_ac and tia_loop gave byte-identical figures before and after the include at tt, and
+       tia_noise moved in its sixth digit (netlist order). The bias cell moved the post amplifier's
+       gain from 12.07 to 11.94 dB and the follower's from 0.99697 to 0.99701.
+   * - R15
+     - The integrator's bottom-rail replica loop, the peak detector's tracking loop and its clamp
+       had no stability bench.
+     - The specification's check asks for every feedback amplifier's stability.
+     - bottom_loop, track_loop and clamp_loop: a small step into each loop, the overshoot held at
+       23 %, the overshoot of a two-pole loop with 45 degrees of phase margin. None of the loops
+       can be broken from a bench, since each closes inside its cell. The bias multipliers are
+       positive loops with a gain of 0.35 to 0.38 at the corners, and tia_core's cascode replica
+       is a degenerated diode with one pole, so neither needs a bench. The fixes of R11 and R12
+       add no local loop and no self-biased branch.
+     - Project rows bottom_loop_stability, track_loop_stability and clamp_loop_stability at the
+       three corners and the four crossings. R15_RESULT
+
+RUN_NAME
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings the specification's ranges allow, with the
+drawn core: slow_cold, ff at 70 C and 1.08 V (fast_hot_low), ss at 0 C and 1.08 V with bcs passives
+(ss_bcs) and ff at 70 C and 1.32 V with wcs passives (ff_wcs). ``make review-crossings`` runs
+startup, tia_ac, tia_loop, the three loop benches, review_postamp_dc, review_buffer_gain and
+review_integrator there, and ``make review-channel-skew`` runs the channel bench at ss_bcs and
+ff_wcs with the ten mismatch samples that signoff adds for the mismatch rows.
+
+CROSSINGS_RESULT

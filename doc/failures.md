@@ -208,6 +208,21 @@ rose, from 25 to 13 mV at tt. This is likely the same sag of the top rail as abo
 of xq. Raising the attack comparator's tail from 2 to 10 nA, so that attack_on can follow 30 to
 40 us of charging, gained 1 ms at fast_hot.
 
+**A long timer held the peak down in one slow_cold sample.** With the drawn core in place, sample 3
+of the slow_cold mismatch run regulated the 400 nA pulses at 409 mV with VPK near 0.18 V, and
+settled the step in 22.5 ms. The timer node tm took the whole 50 us of each pulse to fall, so both
+sink stacks stayed on and drew about 85 nA against the 80 nA limit of the charge path, and the hold
+never re-acquired the 0.48 V pulse. The timer was run down by a copy of the sink devices, 0.3 um by
+0.13 um, whose mismatch set its length. Doubling the charge limit to 160 nA first let the same
+sample regulate at 209.8 mV, but in two other samples the hold then charged to 1.07 V during the
+overload, far past the clamp, which sinks only 10 to 20 nA, and the stale peak took the output
+8.4 dB under its settled value. A timer run down by 40 nA from the bleed reference through a short switch, with 0.6 pF, bounded
+the sink to about 12 us, but sample 3 still did not regulate (543 mV) and sample 4 settled in
+20.5 ms. The trace shows the cause: with the post amplifier saturated, the hold pair of that sample
+reads its own saturated level, about 0.18 V, just above VREF, and the 40 mV sawtooth of the
+re-acquisition brings the held value's mean down to VREF, so the integrator stalls. Not fixed: the
+charge limit and the timer are back as they were, and the case is open (see below).
+
 ## TIA core layout
 
 **One MIM for xcfil broke MIM.g.** The kit allows at most 5625 um2 of MIM in one device, and the
@@ -230,6 +245,19 @@ the simulator options of both configurations, which brings the operating point t
 the filtered gate by 0.4 mV (ss, 27 C). The core's figures moved by under 0.05 dB. A tenth of that
 conductance moved the gate by 0.04 mV but made tia_loop run four times longer at tt.
 
+## Simulation
+
+**Mismatch samples failed their operating point or stopped at the power-on release.** In the
+slow_cold mismatch runs of the drawn core, one to three of ten samples stopped with "timestep too
+small" at node in, at the POR release near 3.5 ms, where the bias cell's hold node falls by 0.6 V
+within five steps. With trtol=1 every sample ran through, but two samples then failed gmin and
+source stepping in the trim search's operating point, fell back on a transient operating point and
+trimmed to 134 dBOhm from a wrong state. gmin=1e-13 alone cured the operating points but not the
+stops, and trtol=1 for every bench stalled the startup bench's slow start with the start-up device
+off (the planted fault then crashed instead of failing its row). Fix: gmin=1e-13 in the simulator
+options of both configurations, trtol=1 in the pulse runs only, and the trim search now fails the
+run when no code comes within 1 dB of 120 dBOhm, so a wrong state can no longer pass unseen.
+
 ## Open
 
 - **Top of VAGC lower in MT resistance than planned.** The replica of IN in agc_integrator is fed
@@ -237,8 +265,6 @@ conductance moved the gate by 0.04 mV but made tia_loop run four times longer at
   integrator's own bench MT reads 59 to 76 kOhm at the top, but tia_core at slow_cold gives only
   22.7 kOhm of transimpedance there, so MT sits under 50 kOhm. The range (27.6 to 33.6 dB) and the
   sign of the transimpedance hold; the model's agreement at the top setting is still to be shown.
-- **Input noise is 0.44 to 0.46 pA/rtHz**, under the 1 pA/rtHz limit but above the plan's 0.2. The
-  largest part is the noise of the IBT reference copied 25 times into TIA_OUT by the PMOS load.
 - **POR on a slow supply ramp.** With a 10 ms ramp the POR falls about 2 ms after the references
   start, while VDD is still near 0.6 V, and at fast_hot on the 1 us ramp the delay is 0.8 ms.
 - **Settling with mismatch at slow_cold.** In the 10 samples of `signoff sim signoff/griplight.toml
