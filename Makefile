@@ -4,6 +4,7 @@ BENCH ?= channel
 CORNER ?= tt
 PYTHON ?= python3
 SETUP := build/.setup
+GDS := build/gds/tia_core.gds
 JOBS ?= 2
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop review_postamp_dc \
@@ -22,71 +23,76 @@ $(SETUP): requirements.txt
 	mkdir -p build && touch $@
 
 # MAIN BENCH AND TESTS
-channel: $(SETUP)
+channel: $(SETUP) $(GDS)
 	signoff sim $(CONFIG) channel --corner tt
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # DRAWN TIA CORE
-layout:
-	rm -f build/gds/tia_core.gds
+$(GDS): layout/tia_core.py
+	rm -f $@
 	mkdir -p build/gds
 	klayout -zz -r layout/tia_core.py
+
+layout:
+	rm -f $(GDS)
+	$(MAKE) $(GDS)
 
 layout-picture: layout
 	klayout -zz -r layout/tia_core_picture.py
 
 # ONE BENCH AT ONE CORNER, AND THE WHOLE SIGN-OFF
-bench: $(SETUP)
+bench: $(SETUP) $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: $(SETUP)
+signoff: $(SETUP) $(GDS)
 	signoff run $(CONFIG)
 
 # REVIEW RUNS OUTSIDE CI
 review: review-step review-large-signal review-trim-switch review-postamp review-buffer \
 	review-trim-70c review-agc-mid review-loop review-integrator review-noise
 
-review-step: $(SETUP)
+review-step: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) step --corner slow_cold
 	signoff sim $(REVIEW) step --corner fast_hot_low
 
-review-large-signal: $(SETUP)
+review-large-signal: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) review_tia_large_signal --corner slow_cold
 
-review-trim-switch: $(SETUP)
+review-trim-switch: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) review_trim_switch --corner slow_cold
 
-review-postamp: $(SETUP)
+review-postamp: $(SETUP) $(GDS)
 	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_postamp_dc --corner $$corner || exit 1; done
 
-review-buffer: $(SETUP)
+review-buffer: $(SETUP) $(GDS)
 	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_buffer_gain --corner $$corner || exit 1; done
 
-review-trim-70c: $(SETUP)
+review-trim-70c: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) tia_ac --corner tt_hot
 
-review-agc-mid: $(SETUP)
+review-agc-mid: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) agc_mid --corner fast_cold_low
 
-review-loop: $(SETUP)
+review-loop: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) tia_loop --corner fast_cold_high
 
-review-noise: $(SETUP)
-	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_noise_sources --corner $$corner || exit 1; done
+# The schematic keeps the device names; the extraction splits Rf into its unit bars.
+review-noise: $(SETUP) $(GDS)
+	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_noise_sources --corner $$corner --schematic || exit 1; done
 
-review-integrator: $(SETUP)
+review-integrator: $(SETUP) $(GDS)
 	for corner in tt slow_cold fast_hot fast_cold_low; do signoff sim $(REVIEW) review_integrator --corner $$corner || exit 1; done
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
 # Every bench runs at every crossing even after a failure, so the record is complete; the target
 # fails at the end if any run did.
-review-crossings: $(SETUP)
+review-crossings: $(SETUP) $(GDS)
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim $(REVIEW) $$bench --corner $$corner -j $(JOBS) || status=1; done; done; exit $$status
 
 # Nominal runs only: the mismatch rows are judged at their own corners in the sign-off.
-review-channel-skew: $(SETUP)
+review-channel-skew: $(SETUP) $(GDS)
 	status=0; for corner in ss_bcs ff_wcs; do \
 		signoff sim $(REVIEW) channel --corner $$corner --samples 0 -j $(JOBS) || status=1; done; exit $$status

@@ -185,4 +185,86 @@ startup, tia_ac, tia_loop, the three loop benches, review_postamp_dc, review_buf
 review_integrator there, and ``make review-channel-skew`` runs the channel bench at ss_bcs and
 ff_wcs with the ten mismatch samples that signoff adds for the mismatch rows.
 
-CROSSINGS_RESULT
+Every row held at every crossing where its bench ran. Two review_integrator runs gave no figures:
+at ff_wcs the bench found VAGC still slewing at the end of its 35 ms clamp window (the 19 nS
+integrator is slowest there), and at ss_bcs the run stopped with "timestep too small" at the bias
+cell's gate_a at 1.0 ms. Both are listed as open in the design failure notes. The figures below
+are from one ``signoff sim review/review.toml BENCH --corner C`` run of each pair, on the commit
+that adds this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - startup iref_na
+     - 66.0 to 81.6
+     - 124.6 to 169.7
+     - 101.3 to 114.2
+     - 98.9 to 101.5
+   * - startup start_us
+     - 1.60 to 5.37
+     - 0.79 to 1.08
+     - 1.81 to 1.88
+     - 0.62 to 0.67
+   * - tia_ac zt_max_dbohm (trim code)
+     - 120.41 (15)
+     - 118.93 (4)
+     - 120.43 (4)
+     - 118.74 (15)
+   * - tia_ac range_db
+     - 32.8
+     - 27.0
+     - 30.1
+     - 28.7
+   * - tia_ac bw_khz, bottom and top
+     - 52.5, 565
+     - 75.0, 624
+     - 64.8, 668
+     - 61.3, 504
+   * - tia_loop pm_deg
+     - 87.1 to 91.0
+     - 87.4 to 92.9
+     - 86.3 to 91.5
+     - 88.7 to 93.3
+   * - bottom_loop, track_loop, clamp_loop overshoot_pct
+     - 0.08, 0.005, 0.13
+     - 0.18, 0, 0
+     - 0.04, 0.02, 0
+     - 0.12, 0.15, 0.007
+   * - review_postamp_dc pa_gain_db, compression at 37.5 mV
+     - 12.01, -0.11 dB
+     - 11.80, -0.05 dB
+     - 11.95, -0.09 dB
+     - 11.93, -0.06 dB
+   * - review_postamp_dc tail headroom
+     - 0.270 V
+     - 0.377 V
+     - 0.252 V
+     - 0.640 V
+   * - review_buffer_gain buf_gain, headroom at the peak
+     - 0.9967, 0.251 V
+     - 0.9959, 0.322 V
+     - 0.9956, 0.220 V
+     - 0.9974, 0.601 V
+   * - review_integrator VAGC bottom and top, MT at the top
+     - 0.462 and 0.760 V, 56.4 kOhm
+     - 0.250 and 0.606 V, 67.6 kOhm
+     - no figure (timestep too small)
+     - no figure (VAGC still slewing)
+   * - channel (nominal) out_pk_mv, amp_ratio_db, settle_ms, undershoot_db
+     - see the sign-off run
+     - 
+     - 176.7, 0.89, 2.5 and 11.5, 0.09
+     - 159.1, 2.82, 1.5 and 15.5, 0.00
+   * - step settle_ms, undershoot_db
+     - 13.5, 0.02
+     - 14.5, 0.05
+     - 
+     - 
+
+``make review-agc-mid`` (ff, 0 C, 1.08 V) settled in 3.5 and 9.5 ms with no alternation (undershoot_db 0.53). At ff_wcs
+the channel's agc_ratio of 2.82 dB is the nearest any crossing came to a limit.

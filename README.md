@@ -93,9 +93,9 @@ search included, took 145 s of CPU time in a single-threaded ngspice run of the 
 
 ## Running it
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the `signoff`
-command, which is the project's sign-off tool. These two commands do all the set-up (the Python
-packages of `requirements.txt`) and then run:
+The machine needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 and the `signoff` command, which is the project's sign-off tool. These two commands do all
+the set-up (the Python packages of `requirements.txt`, and the drawn core) and then run:
 
 ```
 make channel    # the 60-pulse channel bench at tt, printing its figures
@@ -103,11 +103,13 @@ make test       # the tests of the measurement package
 ```
 
 `make layout` draws tia_core from the kit's PCells with KLayout into build/gds/tia_core.gds, which
-both configurations read, so it must run before any sign-off; `make layout-picture` then redraws
-doc/tia_core_layout.png. `make bench BENCH=tia_ac CORNER=slow_cold` runs one bench at one corner, `make signoff` runs the
-whole sign-off (`signoff run signoff/griplight.toml`), and the `review-*` targets run the checks
-outside CI that doc/design_review.rst records. Only a run whose last line is SIGNOFF PASS is signed
-off. While anything stands in `signoff/pending` the verdict is SIGNOFF OPEN.
+both configurations read, and `make layout-picture` redraws doc/tia_core_layout.png from it.
+`make bench BENCH=tia_ac CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs
+the whole sign-off of the channel (`signoff run signoff/griplight.toml`). `.ci/run` also runs
+`signoff run signoff/tia_core.toml`, which judges the drawn core's DRC, LVS, extraction and one row
+on the core alone. The `review-*` targets run the checks outside CI that doc/design_review.rst
+records. Only a run whose last line is SIGNOFF PASS is signed off. While anything stands in
+`signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Documents
 
