@@ -132,7 +132,14 @@ The figures come from the whole sign-off run named under the table unless a row 
        limit 160 nA, above any sink.
      - Project rows agc_undershoot, agc_undershoot_mismatch and agc_settle_mismatch (slow_cold,
        ten samples); agc_mid at the three corners; ``make review-step`` and ``make review-agc-mid``.
-       R11_RESULT
+       undershoot_db is under 0.001 dB at tt, slow_cold and fast_hot, and at most 0.45 dB in
+       the ten slow_cold samples, so agc_undershoot and agc_undershoot_mismatch are met. The step
+       settles in 12.5 (tt), 13.5 (slow_cold) and 14.5 ms (fast_hot), and agc_mid in 11.5, 14.5
+       and 15.5 ms. Two slow_cold samples settle the step in 22.5 ms, so agc_settle_mismatch is
+       missed and stands in the pending list after three recorded attempts. In one of them (sample
+       3) the loop never regulates: the output stays near 409 mV to the end of the run (design
+       failure notes, Open). ``make review-step`` settled in 13.5 ms at slow_cold (0.02 dB dip) and 14.5 ms
+       at ff, 70 C, 1.08 V.
    * - R12
      - in_pa_rthz was 0.436 to 0.465 pA/rtHz against the plan's 0.2. The three largest shares of
        the output noise power at tt were the bias cell's rhigh-multiplier PMOS pair xpa1 and xpa2
@@ -142,7 +149,11 @@ The figures come from the whole sign-off run named under the table unless a row 
        cascode replica is fed from one unit of the filtered mirror, and the load is cascoded from
        IBC, which keeps the supply rejection (see the design failure notes).
      - tia_noise on the extracted core at the three corners; ``make review-noise`` prints the three
-       largest shares. R12_RESULT
+       largest shares. On the extracted core in_pa_rthz is 0.157 (tt), 0.146 (slow_cold) and 0.193 pA/rtHz
+       (fast_hot), against 0.158, 0.147 and 0.196 on the schematic. The three largest shares on the
+       schematic are now Rf's base bar xrb (51 %), xr2 (12 %) and the cascode feed xmcm (8 %) at tt,
+       xrb (68 %), the load xmpl (8 %) and xmcm (6 %) at slow_cold, and xrb (32 %), xr3 (15 %) and
+       xmcm (11 %) at fast_hot. Supply rejection is 43.3 to 45.5 dB.
    * - R13
      - The load diode was one 2 um finger against the load's 5 um fingers, and the cascode
        replica was 2 um long against the cascode's 1 um.
@@ -150,7 +161,7 @@ The figures come from the whole sign-off run named under the table unless a row 
      - The PMOS mirror is 27 units of 1 um by 4 um (diode 1, load 25, cascode feed 1), the NMOS
        cascode six units of 1 um by 1 um against a replica of four in series, and Rf 32 unit bars
        of 0.5 um by 14.8 um. The layout interdigitates the PMOS units with dummies at both ends.
-     - LVS of tia_core in signoff/tia_core.toml (units merged by netgen). R13_RESULT
+     - LVS of tia_core in signoff/tia_core.toml (units merged by netgen). LVS matches; the drawn core is 18807 um2.
    * - R14
      - The three tia benches repeated one fixture, two review benches took their reference from a
        B-source, and the startup bench printed its intermediate measures.
@@ -171,9 +182,15 @@ The figures come from the whole sign-off run named under the table unless a row 
        is a degenerated diode with one pole, so neither needs a bench. The fixes of R11 and R12
        add no local loop and no self-biased branch.
      - Project rows bottom_loop_stability, track_loop_stability and clamp_loop_stability at the
-       three corners and the four crossings. R15_RESULT
+       three corners and the four crossings. Worst overshoot 0.18 % (bottom_loop, fast_hot), 0.01 % (track_loop) and 0.13 %
+       (clamp_loop, slow_cold); at the crossings 0.18, 0.15 and 0.13 %. With a 24 fF compensation
+       capacitor in place of 1 pF (a throw-away copy, not committed) bottom_loop read 14 to 16 %,
+       and with a 0.1 pF hold track_loop failed to settle and clamp_loop read 256 %, so the benches
+       see a weak loop.
 
-RUN_NAME
+The figures of R11, R12 and R15 come from ``signoff run signoff/griplight.toml`` and
+``signoff sim signoff/griplight.toml tia_ac tia_noise --corner C --schematic`` on the tree of this
+landing's circuits, and the contributor shares from ``make review-noise``.
 
 Crossings
 ---------

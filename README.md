@@ -58,38 +58,47 @@ the device. `cells/channel.sp` wires them.
 
 ## Results
 
-The table below is the spec table of `signoff run signoff/griplight.toml` as `.ci/run` ran it on
-a clean clone of this landing on 22 December 2026 (verdict SIGNOFF OPEN, 456 s of wall time on 8
-cores). Every figure comes from the schematic netlists of `cells/` (no block is drawn yet), at the
-corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C,
-bcs passives), with 10 fixed-seed mismatch samples at tt where a row asks for them. zt_max,
-bandwidth and input noise are required on the extracted core, which does not exist yet, so that
-item stands in `signoff/pending`.
+The table below is the spec table of `signoff run signoff/griplight.toml` on the tree of this
+landing (SIGNOFF OPEN), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives)
+and fast_hot (ff, 1.32 V, 70 C, bcs passives), with ten fixed-seed mismatch samples at tt, or at
+slow_cold where a row says so. Every bench that holds tia_core simulates its extraction from
+build/gds/tia_core.gds (capacitance only); the other blocks are their schematics with estimated wire
+loads. signoff's own table and values.csv label every row of this configuration "schematic"; the
+netlist column below says what was simulated, as each run's cells.spice shows.
 
-| Row | Limit | Worst | Where | Range over runs | Netlist | Status |
+| Row | Limit | Worst | Where | Range over runs | tia_core | Status |
 |---|---|---|---|---|---|---|
-| zt_max, transimpedance at maximum gain, 1 kHz | 117 to 123 dBOhm | 119.0 | fast_hot | 119.0 to 120.7 | schematic | met |
-| gain_range | at least 20 dB | 27.6 | fast_hot | 27.6 to 33.6 | schematic | met |
-| bandwidth, both ends of the range | at least 40 kHz | 50.4 | slow_cold | 50.4 to 573 | schematic | met |
-| phase_margin, five AGC settings | at least 45 deg | 87.7 | tt | 87.7 to 95.7 | schematic | met |
-| input_noise at 10 kHz | at most 1 pA/rtHz | 0.465 | fast_hot | 0.436 to 0.465 | schematic | met |
-| function_typical, out_pk_mv | 106 to 212 mV | 166.3 | tt | | schematic | met |
-| function, out_pk_mv | 106 to 212 mV | 177.8 | slow_cold | 148.9 to 177.8 | schematic | met |
-| function_mismatch | 106 to 212 mV | 176.4 | tt sample 4 | 155.5 to 176.4 | schematic | met |
-| agc_ratio | -3 to 3 dB | 1.25 | fast_hot | 0.54 to 1.25 | schematic | met |
-| agc_ratio_mismatch | -3 to 3 dB | 1.32 | tt sample 5 | 0.24 to 1.32 | schematic | met |
-| agc_settle | at most 20 ms | 15.5 | slow_cold | 1.5 to 15.5 | schematic | met |
-| power at 1.2 V | at most 12 uW | 6.73 | tt | | schematic | met |
-| startup, reference current | at least 10 nA | 66.0 | slow_cold | 66.0 to 170.6 | schematic | met |
+| zt_max, transimpedance at maximum gain, 1 kHz | 117 to 123 dBOhm | 118.93 | fast_hot | 118.93 to 120.41 | extracted | met |
+| gain_range | at least 20 dB | 27.0 | fast_hot | 27.0 to 32.8 | extracted | met |
+| bandwidth, both ends of the range | at least 40 kHz | 52.5 | slow_cold | 52.5 to 629 | extracted | met |
+| phase_margin, five AGC settings | at least 45 deg | 86.8 | tt | 86.8 to 93.0 | extracted | met |
+| input_noise at 10 kHz | at most 1 pA/rtHz | 0.193 | fast_hot | 0.146 to 0.193 | extracted | met |
+| function_typical, out_pk_mv | 106 to 212 mV | 169.7 | tt | | extracted | met |
+| function, out_pk_mv | 106 to 212 mV | 179.9 | slow_cold | 160.6 to 179.9 | extracted | met |
+| function_mismatch | 106 to 212 mV | 195.3 | tt sample 3 | 158.8 to 195.3 | extracted | met |
+| agc_ratio | -3 to 3 dB | 1.89 | fast_hot | 0.71 to 1.89 | extracted | met |
+| agc_ratio_mismatch | -3 to 3 dB | 2.37 | tt sample 3 | 0.31 to 2.37 | extracted | met |
+| agc_settle | at most 20 ms | 14.5 | fast_hot | 1.5 to 14.5 | extracted | met |
+| power at 1.2 V | at most 12 uW | 7.00 | tt | | extracted | met |
+| startup, reference current | at least 10 nA | 66.0 | slow_cold | 66.0 to 170.6 | not held | met |
 | model_agreement | at most 1 dB | | | | | not built (pending) |
 | distortion (stretch) | at most -40 dBc | | | | | not built |
-| supply_rejection (stretch) | at least 40 dB | 42.9 | slow_cold | 42.9 to 45.5 | schematic | met |
-| agc_mid_settle (project row) | at most 20 ms | 16.5 | slow_cold | 2.5 to 16.5 | schematic | met |
-| startup_time (project row) | at most 10 us | 5.37 | slow_cold | 0.65 to 5.37 | schematic | met |
+| supply_rejection (stretch) | at least 40 dB | 43.3 | slow_cold | 43.3 to 45.5 | extracted | met |
+| agc_mid_settle (project row) | at most 20 ms | 15.5 | fast_hot | 2.5 to 15.5 | extracted | met |
+| agc_undershoot (project row) | at most 3 dB | 0.0001 | slow_cold | 0 to 0.0001 | extracted | met |
+| agc_undershoot_mismatch (project row, slow_cold) | at most 3 dB | 0.45 | slow_cold sample 3 | 0 to 0.45 | extracted | met |
+| agc_settle_mismatch (project row, slow_cold) | at most 20 ms | 22.5 | slow_cold samples 3 and 4 | 3.5 to 22.5 | extracted | missed (pending) |
+| startup_time (project row) | at most 10 us | 5.37 | slow_cold | 0.65 to 5.37 | not held | met |
+| bottom_loop_stability (project row) | at most 23 % overshoot | 0.18 | fast_hot | 0.006 to 0.18 | extracted | met |
+| track_loop_stability (project row) | at most 23 % overshoot | 0.010 | fast_hot | 0 to 0.010 | extracted | met |
+| clamp_loop_stability (project row) | at most 23 % overshoot | 0.13 | slow_cold | 0 to 0.13 | extracted | met |
 
-Both planted faults (Cf entered as 25 pF, failing bandwidth; the start-up device's gate left on
-VSS, failing startup_time) were caught in the same run. One 60-pulse channel run at tt, its trim
-search included, took 145 s of CPU time in a single-threaded ngspice run of the same deck.
+Both planted faults of the channel were caught in the same run: Cf entered as 25 pF in the
+schematic and the drawn MIM fails bandwidth, and the start-up device's gate left on VSS fails
+startup_time. `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match,
+extraction, the row core_zt_max on the core alone (119.9, 120.6 and 118.8 dBOhm at tt, slow_cold and
+fast_hot), and the planted gap in MT's gate strap caught by LVS. The drawn core is 18807 um2.
+CI_TIME
 
 ## Running it
 

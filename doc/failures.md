@@ -267,14 +267,24 @@ run when no code comes within 1 dB of 120 dBOhm, so a wrong state can no longer 
   sign of the transimpedance hold; the model's agreement at the top setting is still to be shown.
 - **POR on a slow supply ramp.** With a 10 ms ramp the POR falls about 2 ms after the references
   start, while VDD is still near 0.6 V, and at fast_hot on the 1 us ramp the delay is 0.8 ms.
-- **Settling with mismatch at slow_cold.** In the 10 samples of `signoff sim signoff/griplight.toml
-  channel --corner slow_cold --samples 10`, sample 4 settles the step in 20.5 ms (limit 20 ms), so
-  agc_settle_mismatch is missed, and sample 9 stops with "timestep too small" at 33 us, during the
-  supply ramp, so the three mismatch rows at slow_cold are not measured there. undershoot_db is at
-  most 0.32 dB in the other nine samples.
-- **Spread of the regulated peak with mismatch.** The sink, diode, copy and timer device of the
+- **Settling with mismatch at slow_cold.** In the whole sign-off run, slow_cold samples 3 and 4
+  settle the step in 22.5 ms (limit 20 ms), so agc_settle_mismatch is missed. In sample 3 the post
+  amplifier saturates after the step (POP - PON near 0.48 V), and the hold pair reads its own
+  saturated level, about 0.18 V, just above VREF, so the re-acquisition's 40 mV sawtooth brings the
+  held mean to VREF and the integrator stalls. The output stays near 409 mV to the end of the run
+  (agc_ratio 8.1 dB), and the segment meets the settling band only there, at 22.5 ms. Sample 4
+  regulates at 172.6 mV, slowly. Two attempts on it
+  are recorded above (a doubled charge limit, a timer from the bleed reference), besides the earlier
+  ones on sample 4 (a 17 nS integrator, a four times wider attack copy, a trip at 1.25 VREF). A
+  detector whose range reaches well past the clamp, or an attack that also acts while the post
+  amplifier is saturated, is the next lever. Sample 4 is not traced further.
+- **Spread of the regulated peak with mismatch.** The sink, diode, copy and timer devices of the
   re-acquisition are 0.3 um by 0.13 um and match poorly, so in some samples the hold re-acquires
-  well under the pulse's peak. out_pk_mv reaches 207.8 mV at slow_cold (limit 212 mV).
+  under the pulse's peak. out_pk_mv reaches 195.3 mV at tt and 207.8 mV at slow_cold (limit 212 mV).
+- **review_integrator at two crossings.** At ff_wcs VAGC was still slewing at the end of the
+  bench's 35 ms clamp window with the 19 nS integrator, so the bench withheld its figures, and at
+  ss_bcs the run stopped with "timestep too small" at the bias cell's gate_a at 1.0 ms. At ff_wcs
+  the channel's agc_ratio is 2.82 dB, under the 3 dB limit by the least margin of any crossing.
 - **Droop at fast_hot.** The two idle re-acquisition stacks leak like two more reset stacks at ff,
   70 C, and the hold droops 36 mV a period instead of 29 mV, which lifts the regulated peak. At
   fast_hot amp_ratio_db is 1.85 dB, against 1.25 dB before the re-acquisition.
