@@ -58,8 +58,8 @@ the device. `cells/channel.sp` wires them.
 
 ## Results
 
-The table below is the spec table of `signoff run signoff/griplight.toml` on the tree of this
-landing (SIGNOFF OPEN), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives)
+The table below is the spec table of `signoff run signoff/griplight.toml` on commit fe76499
+(SIGNOFF OPEN), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives)
 and fast_hot (ff, 1.32 V, 70 C, bcs passives), with ten fixed-seed mismatch samples at tt, or at
 slow_cold where a row says so. Every bench that holds tia_core simulates its extraction from
 build/gds/tia_core.gds (capacitance only); the other blocks are their schematics with estimated wire
@@ -98,7 +98,10 @@ schematic and the drawn MIM fails bandwidth, and the start-up device's gate left
 startup_time. `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match,
 extraction, the row core_zt_max on the core alone (119.9, 120.6 and 118.8 dBOhm at tt, slow_cold and
 fast_hot), and the planted gap in MT's gate strap caught by LVS. The drawn core is 18807 um2.
-CI_TIME
+`.ci/run` on a clean clone of commit 0111345, whose circuits, benches and configurations are those
+of fe76499 and of this landing, reproduced every value of values.csv to the last digit and took
+17 min 13 s of wall time on 8 cores. It ended SIGNOFF OPEN for the channel, on model_agreement and
+agc_settle_mismatch, both in `signoff/pending`, and SIGNOFF PASS for tia_core.
 
 ## Running it
 
