@@ -99,7 +99,11 @@ longest segments, and one unit of the load mirror.
 filtered gate through 19 MOhm. The rhigh model's body terminal on VSS was one (41.7 to 43.5 dB with the body
 on VDD), and the load's gate tunnelling, whose current follows the load's gate-drain voltage, was
 the other. Fix: the filter resistor lies in an n-well tied to VDD, and the load has a PMOS cascode
-biased from IBC, which holds its drain to VDD. Rejection is now 53 to 55 dB at the three corners.
+biased from IBC, which holds its drain to VDD. Rejection is then 53 to 55 dB at the three corners
+on the schematic. On the drawn core it is 43.3 to 45.5 dB, as before the filter, because the gate's
+wiring carries 25 fF to VSS in the extraction, which against the 10 pF filter capacitor lets about
+0.25 % of the supply onto the gate (`signoff sim signoff/griplight.toml psrr --corner tt` reads 43.8
+dB extracted and 54.5 dB with `--schematic`). Shielding that wiring with VDD is left open.
 The load's gate area was also cut from 400 to 100 um2 (25 units of 1 um by 4 um), since its 0.9 nA of
 tunnelling at ff, 70 C would drop 17 mV across the filter.
 
