@@ -289,6 +289,9 @@ run when no code comes within 1 dB of 120 dBOhm, so a wrong state can no longer 
   bench's 35 ms clamp window with the 19 nS integrator, so the bench withheld its figures, and at
   ss_bcs the run stopped with "timestep too small" at the bias cell's gate_a at 1.0 ms. At ff_wcs
   the channel's agc_ratio is 2.82 dB, under the 3 dB limit by the least margin of any crossing.
+- **Supply rejection of the drawn core.** The filtered load gate's wiring has 25 fF to VSS, which
+  holds the supply rejection at 43.3 to 45.5 dB against 53 to 55 dB on the schematic. Shielding the
+  gate's wiring with VDD would recover it.
 - **Droop at fast_hot.** The two idle re-acquisition stacks leak like two more reset stacks at ff,
   70 C, and the hold droops 36 mV a period instead of 29 mV, which lifts the regulated peak. At
   fast_hot amp_ratio_db is 1.85 dB, against 1.25 dB before the re-acquisition.
