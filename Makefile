@@ -6,6 +6,8 @@ PYTHON ?= python3
 SETUP := build/.setup
 GDS := build/gds/tia_core.gds
 JOBS ?= 2
+CHANNEL_RUN := build/signoff/channel-tt
+CHANNEL_SIM := signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(CHANNEL_RUN)
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop review_postamp_dc \
 	review_buffer_gain review_integrator
@@ -23,8 +25,11 @@ $(SETUP): requirements.txt
 	mkdir -p build && touch $@
 
 # MAIN BENCH AND TESTS
+# The mismatch samples are left to the sign-off, where they take 16 min of CPU.
 channel: $(SETUP) $(GDS)
-	signoff sim $(CONFIG) channel --corner tt
+	$(CHANNEL_SIM)
+	$(PYTHON) -m griplight.plots channel $(CHANNEL_RUN)/spec/channel/tt --out doc/channel_tt.png \
+		--command "$(CHANNEL_SIM)"
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -110,9 +110,26 @@ Python 3 and the `signoff` command, which is the project's sign-off tool. These 
 the set-up (the Python packages of `requirements.txt`, and the drawn core) and then run:
 
 ```
-make channel    # the 60-pulse channel bench at tt, printing its figures
-make test       # the tests of the measurement package
+make channel    # the 60-pulse channel bench at tt, printing its figures and drawing doc/channel_tt.png
+make test       # the tests of the measurement and plot packages
 ```
+
+`make channel` runs the nominal channel alone (no mismatch samples) into build/signoff/channel-tt,
+then draws OUTP - OUTN, VPK and VAGC over the run into doc/channel_tt.png. The datasheet's other
+plots come from the model bench's tables, one run folder for each corner:
+
+```
+python3 -m griplight.plots zt tt=DIR slow_cold=DIR fast_hot=DIR --out doc/zt.png --command "..."
+python3 -m griplight.plots noise tt=DIR slow_cold=DIR fast_hot=DIR --out doc/noise.png --command "..."
+python3 -m griplight.plots agc_transfer tt=DIR --out doc/agc_transfer.png --command "..."
+```
+
+Each DIR holds zt_compare.csv, noise_spectrum.csv or agc_transfer.csv, or the table itself is given.
+`--command` is the command that made the run, and it is printed under the plot with the commit
+(marked dirty when a tracked file other than a plot in doc/ has changed) and with
+the netlist of each cell, as the run folder's cells.spice gives it. A missing file or column, a
+value that is not a finite number or an empty table stops the script with a one-line reason and
+no plot.
 
 `make layout` draws tia_core from the kit's PCells with KLayout into build/gds/tia_core.gds, which
 both configurations read, and `make layout-picture` redraws doc/tia_core_layout.png from it.
@@ -127,4 +144,5 @@ records. Only a run whose last line is SIGNOFF PASS is signed off. While anythin
 
 - doc/design_review.rst: the findings of the plan's review, with the run that covers each.
 - doc/failures.md: the design failures met, with cause and fix.
+- doc/channel_tt.png: the 60-pulse channel run at tt, drawn by `make channel`.
 - signoff/pending: what is not built or not met yet, with the reason.
