@@ -165,14 +165,17 @@ def finish(figure, output, run, notes):
 
 def channel_plot(folder, output, run):
     folder = Path(folder)
-    table = read_table(folder / "pulses.txt")
-    time_ms = column(table, "time") * 1e3
-    v_diff = column(table, "v(outp)") - column(table, "v(outn)")
-    vpk = column(table, "v(xchan.vpk)")
-    vagc = column(table, "v(xchan.vagc)")
+    pulses = folder / "pulses.txt"
+    table = read_table(pulses)
+    try:
+        time_ms = column(table, "time") * 1e3
+        v_diff = column(table, "v(outp)") - column(table, "v(outn)")
+        vpk = column(table, "v(xchan.vpk)")
+        vagc = column(table, "v(xchan.vagc)")
+    except ValueError as error:
+        raise ValueError(f"{pulses}: {error}") from error
     if time_ms[-1] < CHANNEL_END_MS:
-        raise ValueError(f"{folder / 'pulses.txt'}: data end at {time_ms[-1]:.4f} ms, "
-                         f"before {CHANNEL_END_MS:g} ms")
+        raise ValueError(f"{pulses}: data end at {time_ms[-1]:.4f} ms, before {CHANNEL_END_MS:g} ms")
 
     figure, (diff_axes, vpk_axes, vagc_axes) = new_figure(3, 1, sharex=True)
     diff_axes.plot(time_ms, v_diff * 1e3, linewidth=0.5, color="tab:blue")

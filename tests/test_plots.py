@@ -158,7 +158,7 @@ def test_channel_without_pulses_fails(tmp_path, capsys):
 
 def test_channel_without_peak_detector_vectors_fails(tmp_path, capsys):
     reason = refused(capsys, "channel", [CASES / "nominal"], tmp_path / "channel.png")
-    assert "no vector 'v(xchan.vpk)'" in reason
+    assert f"{CASES / 'nominal' / 'pulses.txt'}: no vector 'v(xchan.vpk)'" in reason
 
 
 def test_garbled_channel_fails(tmp_path, capsys):
