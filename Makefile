@@ -8,6 +8,9 @@ GDS := build/gds/tia_core.gds
 JOBS ?= 2
 CHANNEL_RUN := build/signoff/channel-tt
 CHANNEL_SIM := signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(CHANNEL_RUN)
+PEAK_CURRENT ?= 1u
+VAGC ?= 0.585
+AMPLITUDE ?= 200n
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop review_postamp_dc \
 	review_buffer_gain review_integrator
@@ -17,7 +20,8 @@ export KLAYOUT_PATH
 
 .PHONY: channel test bench signoff layout layout-picture review review-step review-large-signal \
 	review-trim-switch review-postamp review-buffer review-trim-70c review-agc-mid review-loop \
-	review-integrator review-crossings review-channel-skew review-noise
+	review-integrator review-crossings review-channel-skew review-noise review-agc-point review-distortion \
+	review-linearity
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -56,7 +60,8 @@ signoff: $(SETUP) $(GDS)
 
 # REVIEW RUNS OUTSIDE CI
 review: review-step review-large-signal review-trim-switch review-postamp review-buffer \
-	review-trim-70c review-agc-mid review-loop review-integrator review-noise
+	review-trim-70c review-agc-mid review-loop review-integrator review-noise review-agc-point \
+	review-distortion review-linearity
 
 review-step: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) step --corner slow_cold
@@ -101,3 +106,17 @@ review-crossings: $(SETUP) $(GDS)
 review-channel-skew: $(SETUP) $(GDS)
 	status=0; for corner in ss_bcs ff_wcs; do \
 		signoff sim $(REVIEW) channel --corner $$corner --samples 0 -j $(JOBS) || status=1; done; exit $$status
+
+# ONE POINT OF EACH MODEL RECORD
+# VAGC defaults to 0.585 V, the mean of v(xchan.vagc) over the period of pulse 60 in the nominal
+# channel run at tt on commit d6dc762, where the loop holds 400 nA pulses. Each run gets its own
+# folder because signoff empties the folder it writes to.
+review-agc-point: $(SETUP) $(GDS)
+	signoff sim $(REVIEW) review_agc_point --corner tt --at ipk=$(PEAK_CURRENT) --out build/signoff/review-agc-point
+
+review-distortion: $(SETUP) $(GDS)
+	signoff sim $(REVIEW) review_distortion --corner tt --at vagc=$(VAGC) --at amplitude=$(AMPLITUDE) \
+		--out build/signoff/review-distortion
+
+review-linearity: $(SETUP) $(GDS)
+	signoff sim $(REVIEW) review_linearity --corner tt --at vagc=$(VAGC) --out build/signoff/review-linearity

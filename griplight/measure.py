@@ -16,6 +16,14 @@ POWER_PULSES = (51, 60)
 REFERENCE_FREQUENCY = 1e3
 BANDWIDTH_DROP_DB = 3.0
 INVERSION_LIMIT_DEG = 90.0
+AGC_POINT_PULSES = 30
+SINE_FREQUENCY = 1e3
+SETTLE_PERIODS = 6
+MEASURED_PERIODS = 4
+SAMPLES_PER_PERIOD = 1024
+HARMONICS = 5
+LIGHT_SPAN = (50e-9, 450e-9)
+LIGHT_TOLERANCE = 1e-12
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -175,6 +183,19 @@ def supply_power(time, vdd, i_vdd, first=POWER_PULSES[0], last=POWER_PULSES[1]):
     return window_mean(time, -vdd * i_vdd, begin, end)
 
 
+def reset_release(time, por, vdd):
+    """Time at which the power-on reset last falls through half the supply, or the start of the data."""
+    above = por - 0.5 * vdd
+    high = np.nonzero(above > 0)[0]
+    if high.size == 0:
+        return float(time[0])
+    index = high[-1]
+    if index == len(time) - 1:
+        raise ValueError(f"the power-on reset is still asserted at {time[-1] * 1e3:.4f} ms")
+    fraction = above[index] / (above[index] - above[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
 # FREQUENCY RESPONSE
 
 def decibels(response):
@@ -238,6 +259,71 @@ def phase_margin(frequency, loop_gain):
     i = falling[0] + 1
     fraction = (0 - levels[i - 1]) / (levels[i] - levels[i - 1])
     return float(180 + phase[i - 1] + fraction * (phase[i] - phase[i - 1]))
+
+
+# DISTORTION
+
+def whole_periods(time, values, frequency=SINE_FREQUENCY, settle=SETTLE_PERIODS, measured=MEASURED_PERIODS):
+    """The last measured whole periods, counted from time zero, resampled onto a uniform grid."""
+    period = 1 / frequency
+    periods = int(np.floor(time[-1] / period + 1e-6))
+    if time[0] > 0 or periods < settle + measured:
+        raise ValueError(
+            f"data from {time[0] * 1e3:.4f} to {time[-1] * 1e3:.4f} ms hold {periods} whole periods, "
+            f"{settle} to settle and {measured} to measure are needed")
+    begin = (periods - measured) * period
+    grid = begin + np.arange(measured * SAMPLES_PER_PERIOD) * period / SAMPLES_PER_PERIOD
+    return np.interp(grid, time, values)
+
+
+def harmonic_amplitudes(samples, measured=MEASURED_PERIODS, count=HARMONICS):
+    """Peak amplitudes of harmonics 1 to count of a record of exactly measured periods."""
+    spectrum = np.abs(np.fft.rfft(samples)) * 2 / len(samples)
+    bins = measured * np.arange(1, count + 1)
+    if bins[-1] >= len(spectrum) - 1:
+        raise ValueError(f"{len(samples)} samples cannot resolve harmonic {count} of {measured} periods")
+    return spectrum[bins]
+
+
+def relative_db(part, whole):
+    if whole <= 0:
+        raise ValueError("the fundamental has no amplitude")
+    if part <= 0:
+        return None
+    return float(20 * np.log10(part / whole))
+
+
+def baseline_drift(samples, measured=MEASURED_PERIODS):
+    """Change of the mean from the first to the last measured period."""
+    means = np.asarray(samples).reshape(measured, -1).mean(axis=1)
+    return float(means[-1] - means[0])
+
+
+# LINEARITY
+
+def linearity(light, output):
+    """Worst deviation from the least-squares line, in percent of the output span, and the slope at
+    each end of the sweep."""
+    light = np.asarray(light, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if light.size < 3:
+        raise ValueError(f"{light.size} sweep points, at least 3 are needed")
+    span = output[-1] - output[0]
+    if span == 0:
+        raise ValueError("the output does not move over the sweep")
+
+    slope, intercept = np.polyfit(light, output, 1)
+    deviation = output - (slope * light + intercept)
+    error_pct = float(100 * np.max(np.abs(deviation)) / abs(span))
+    ends = np.gradient(output, light, edge_order=2)[[0, -1]]
+    return error_pct, float(ends[0]), float(ends[-1])
+
+
+def check_light_span(light, span=LIGHT_SPAN, tolerance=LIGHT_TOLERANCE):
+    if abs(light[0] - span[0]) > tolerance or abs(light[-1] - span[1]) > tolerance:
+        raise ValueError(
+            f"sweep runs from {light[0] * 1e9:.4g} to {light[-1] * 1e9:.4g} nA, "
+            f"not {span[0] * 1e9:.4g} to {span[1] * 1e9:.4g} nA")
 
 
 # BENCH FIGURES
@@ -308,3 +394,44 @@ def tia_loop_figures(table):
         margin = phase_margin(frequency, column(table, f"t{setting}"))
         figures.append(Figure("pm_deg", margin, f"|t{setting}| never falls through 1 within the sweep"))
     return figures
+
+
+def agc_point_figures(table, last=AGC_POINT_PULSES):
+    """Settling from power-up. Pulses that start under the power-on reset are left out of the settled
+    band and the undershoot, because the reset holds the output near zero. settle_ms still counts from
+    power-up."""
+    time = column(table, "time")
+    release = reset_release(time, column(table, "v(xchan.por)"), column(table, "v(vdd)"))
+    first = int(np.ceil(release / PULSE_PERIOD + 0.5))
+    if last - first + 1 < 2 * FINAL_PULSES:
+        raise ValueError(f"the power-on reset ends at {release * 1e3:.4f} ms, leaving pulses {first} to {last}")
+
+    (final,), settles, dip = segment_figures(table, ((first, last, 0.0),))
+    begin = pulse_start(last)
+    vagc = window_mean(time, column(table, "v(xchan.vagc)"), begin, begin + PULSE_PERIOD)
+    return [Figure("out_pk_mv", final * 1e3), *settles, dip, Figure("vagc_v", vagc),
+            Figure("reset_release_ms", release * 1e3)]
+
+
+def distortion_figures(table):
+    samples = whole_periods(column(table, "time"), column(table, "v(out)"))
+    amplitudes = harmonic_amplitudes(samples)
+    fundamental = amplitudes[0]
+
+    harmonic_power = float(np.sum(amplitudes[1:] ** 2))
+    thd = relative_db(np.sqrt(harmonic_power), fundamental)
+    figures = [Figure("fundamental_mv", fundamental * 1e3),
+               Figure("thd_dbc", thd, f"harmonics 2 to {HARMONICS} are exactly zero")]
+    for order in (2, 3):
+        figures.append(Figure(f"hd{order}_dbc", relative_db(amplitudes[order - 1], fundamental),
+                              f"harmonic {order} is exactly zero"))
+    figures.append(Figure("baseline_drift_pct", 100 * abs(baseline_drift(samples)) / fundamental))
+    return figures
+
+
+def linearity_figures(table):
+    light = column(table, "i-sweep")
+    check_light_span(light)
+    error_pct, zt_low, zt_high = linearity(light, column(table, "v(out)"))
+    return [Figure("linearity_pct", error_pct), Figure("zt_low_kohm", zt_low / 1e3),
+            Figure("zt_high_kohm", zt_high / 1e3)]

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from griplight.noise import noise_source_figures, read_noise_summary
 from griplight.measure import (
-    agc_mid_figures, channel_figures, read_table, step_figures, tia_ac_figures, tia_loop_figures)
+    agc_mid_figures, agc_point_figures, channel_figures, distortion_figures, linearity_figures, read_table,
+    step_figures, tia_ac_figures, tia_loop_figures)
 
 BENCHES = {
     "channel": ("pulses.txt", read_table, channel_figures),
@@ -14,6 +15,9 @@ BENCHES = {
     "tia_ac": ("tia_ac.txt", partial(read_table, complex=True), tia_ac_figures),
     "tia_loop": ("tia_loop.txt", partial(read_table, complex=True), tia_loop_figures),
     "noise_sources": ("noise_sources.txt", read_noise_summary, noise_source_figures),
+    "agc_point": ("pulses.txt", read_table, agc_point_figures),
+    "distortion": ("distortion.txt", read_table, distortion_figures),
+    "linearity": ("linearity.txt", read_table, linearity_figures),
 }
 
 
