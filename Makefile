@@ -109,14 +109,15 @@ review-channel-skew: $(SETUP) $(GDS)
 
 # ONE POINT OF EACH MODEL RECORD
 # VAGC defaults to 0.585 V, the mean of v(xchan.vagc) over the period of pulse 60 in the nominal
-# channel run at tt on commit d6dc762, where the loop holds 400 nA pulses. Each run gets its own
-# folder because signoff empties the folder it writes to.
+# channel run at tt on commit d6dc762, where the loop holds 400 nA pulses. The folder names carry
+# the current and the amplitude because signoff empties the folder it writes to.
 review-agc-point: $(SETUP) $(GDS)
-	signoff sim $(REVIEW) review_agc_point --corner tt --at ipk=$(PEAK_CURRENT) --out build/signoff/review-agc-point
+	signoff sim $(REVIEW) review_agc_point --corner tt --at ipk=$(PEAK_CURRENT) \
+		--out build/signoff/review-agc-point-$(PEAK_CURRENT)
 
 review-distortion: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) review_distortion --corner tt --at vagc=$(VAGC) --at amplitude=$(AMPLITUDE) \
-		--out build/signoff/review-distortion
+		--out build/signoff/review-distortion-$(AMPLITUDE)
 
 review-linearity: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) review_linearity --corner tt --at vagc=$(VAGC) --out build/signoff/review-linearity
