@@ -103,6 +103,57 @@ of fe76499 and of this landing, reproduced every value of values.csv to the last
 17 min 13 s of wall time on 8 cores. It ended SIGNOFF OPEN for the channel, on model_agreement and
 agc_settle_mismatch, both in `signoff/pending`, and SIGNOFF PASS for tia_core.
 
+## Model records on transistors
+
+The Python model gives three records that are too long for CI: the AGC transfer from 10 nA to 1 uA
+of pulse current, the TIA's linearity from 50 to 450 nA at the settled gain, and harmonic distortion
+against amplitude. We check each at one point with a transistor bench outside CI, on the extracted
+core like the sign-off. The TIA benches hold tia_core in its fixture with VAGC driven through 10 kOhm
+from a bench source, after the trim search has run with the integrator holding VAGC at its bottom.
+
+| Target | Bench | Stimulus | Figures |
+|---|---|---|---|
+| `make review-agc-point PEAK_CURRENT=1u` | review_agc_point | whole channel from power-up, 30 pulses of 50 us at 1 kHz on 50 nA ambient | out_pk_mv (mean of pulses 26 to 30), settle_ms (from power-up, 0.5 dB band), undershoot_db, vagc_v (mean over the last period), reset_release_ms |
+| `make review-distortion VAGC=0.585 AMPLITUDE=200n` | review_distortion | light of 1 kHz from zero to twice the amplitude on the 50 nA ambient, 10 periods | fundamental_mv, thd_dbc (harmonics 2 to 5), hd2_dbc, hd3_dbc, baseline_drift_pct |
+| `make review-linearity VAGC=0.585` | review_linearity | .dc of the photocurrent from 50 to 450 nA in 1 nA steps | linearity_pct, zt_low_kohm and zt_high_kohm (slope at 50 and 450 nA) |
+
+The distortion figures come from an FFT over the last four whole periods, resampled at 1024 points
+a period from a transient held at 0.5 us steps. linearity_pct is the worst deviation from the
+least-squares line, in percent of the output span. Pulses that start under the power-on reset
+(about 2 ms) are left out of the settling band and the undershoot, because the reset holds the output
+near zero.
+
+The default VAGC of 0.585 V is where the loop holds 400 nA pulses at tt. It is the mean of
+v(xchan.vagc) over the period of pulse 60 in the nominal channel run at tt on commit d6dc762
+(`signoff sim signoff/griplight.toml channel --corner tt --samples 0`, the run of `make channel`),
+whose last point at 61 ms reads 0.583 V.
+
+The runs below were made at tt on commit 888d20c.
+
+| Run | out_pk_mv | settle_ms | undershoot_db | vagc_v |
+|---|---|---|---|---|
+| `make review-agc-point` (1 uA) | 171.8 | 21.5 | 0.003 | 0.647 |
+| `make review-agc-point PEAK_CURRENT=10n` | 39.4 | 2.5 | 0.058 | 0.359 |
+
+| Run | fundamental_mv | thd_dbc | hd2_dbc | hd3_dbc |
+|---|---|---|---|---|
+| `make review-distortion` (200 nA, 50 to 450 nA) | 21.71 | -25.0 | -25.1 | -45.3 |
+| `make review-distortion AMPLITUDE=100n` (50 to 250 nA) | 9.69 | -32.7 | -32.7 | -60.4 |
+
+`make review-linearity` gave linearity_pct of 4.18 %, with a small-signal Zt of 88.6 kOhm at 50 nA
+and 139.6 kOhm at 450 nA.
+
+- At 1 uA the output stays between 600 and 680 mV for pulses 3 to 16 while VAGC climbs, and the run
+  settles only at pulse 22 (21.5 ms from power-up). The specification's settling row covers 40 and
+  400 nA only.
+- At 10 nA the held peak stays near 35 mV, below VREF, so VAGC stays at its bottom (0.359 V) and the
+  channel runs at maximum gain. Every figure still has a value. settle_ms then marks the first pulse
+  after the power-on reset, which is released at 1.98 ms.
+- At the gain settled for 400 nA, the TIA alone gives -25.0 dBc of distortion for light from 0 to
+  400 nA. It is mostly second harmonic, as Zt rises from 88.6 to 139.6 kOhm over that span. This
+  misses the specification's stretch row for distortion (at most -40 dBc at 400 nA peak, model) by
+  15 dB.
+
 ## Running it
 
 The machine needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
