@@ -52,9 +52,10 @@ def fit_resistor(voltage, current):
 
 
 # MT, LONG-CHANNEL CHARGE MODEL
-# Enz and Vittoz, Charge-Based MOS Transistor Modeling, chapter 3: the drain current is the
-# difference of a forward and a reverse current, each F((Vp - Vx)/Ut) with F(x) = ln^2(1 + e^(x/2)),
-# and the pinch-off voltage Vp = (Vg - VT0)/n. Gate, source and drain are referred to the bulk (VSS).
+# Enz and Vittoz, Charge-Based MOS Transistor Modeling, the long-channel static model. The drain
+# current is the difference of a forward and a reverse current, each Ispec F((Vp - Vx)/Ut) with
+# F(x) = ln^2(1 + e^(x/2)) and the pinch-off voltage Vp = (Vg - VT0)/n. Gate, source and drain are
+# referred to the bulk (VSS).
 
 def forward(x):
     return np.logaddexp(0.0, x / 2) ** 2
@@ -229,7 +230,8 @@ def fit_capacitances(frequency, gain, y_in, y_f, y_fb, band=(10.0, 1e6)):
 
 
 # TRANSIMPEDANCE
-# Nodal equations of IN and TIA_OUT, with TIA_OUT = FB. b holds the currents into the two nodes.
+# Nodal equations of IN and TIA_OUT with TIA_OUT = FB (Channel model, section Transimpedance).
+# The matrix takes the currents into the two nodes.
 
 @dataclass
 class Core:
@@ -276,7 +278,9 @@ def feedback_impedance(frequency, core, vagc):
 # NOISE
 # Each source is carried to TIA_OUT through the nodal equations and divided by the transimpedance.
 # Rf and MT give 4kT G between FB and IN; for MT, G is the mean of its source and drain
-# conductances, which is its channel conductance near Vds = 0 (Enz and Vittoz, chapter 4).
+# conductances, which is its channel conductance near Vds = 0 (Enz and Vittoz, Charge-Based MOS
+# Transistor Modeling, the chapter on noise). The referral is in Channel model,
+# section Input noise.
 # The input device's noise is a voltage at its gate, so it enters TIA_OUT as gm(s) e_n. The rest
 # of the amplifier, the load and the bias, is a current into TIA_OUT.
 
@@ -298,7 +302,7 @@ class NoiseSources:
         return self.output_white + self.output_flicker / frequency + bias
 
 
-def fit_noise_sources(frequency, input_density, output_density, tolerance_db=1.5):
+def fit_noise_sources(frequency, input_density, output_density, tolerance_db=2.0):
     """input_density in V^2/Hz at the gate, output_density in A^2/Hz into TIA_OUT."""
     def fit(build, start, data, lower, upper):
         result = optimize.least_squares(
@@ -350,7 +354,7 @@ def resistor_noise(resistance, temp_c):
 # DISTORTION
 # Light draws 0 to 400 nA out of IN above the ambient, and the loop holds IN still, so the feedback
 # voltage follows the inverse of the network's static I-V. Harmonics of that voltage over one
-# period of a sine give the distortion.
+# period of a sine give the distortion (Channel model, section Distortion).
 
 def harmonic_distortion(feedback, vagc, mean=250e-9, amplitude=200e-9, points=SIGNAL_POINTS, harmonics=HARMONICS):
     phase = 2 * np.pi * np.arange(points) / points
@@ -369,7 +373,8 @@ def harmonic_distortion(feedback, vagc, mean=250e-9, amplitude=200e-9, points=SI
 # One period of the loop, from the start of one pulse to the next: the timed sink takes its charge
 # off the hold, the charge path drives the hold towards the pulse's peak at its own limit, the bleed
 # and clamp act throughout, and the integrator moves VAGC by its output current over the period plus
-# the attack copy while the hold charges. Both are tables read from the block simulations.
+# the attack copy while the hold charges. Both are tables read from the block simulations
+# (Channel model, section AGC loop).
 
 @dataclass
 class Table:

@@ -249,7 +249,7 @@ def fit_agc(directory, values, ends):
 def compare(directory, values, fits, feedback, ends):
     table = read_table(directory / "compare_zt.txt", complex=True)
     frequency = table["frequency"]
-    rows, errors, levels = [], [], []
+    rows, errors, levels, corners = [], [], [], []
     for setting in range(1, SETTINGS + 1):
         vagc = number(values, "model_compare", f"setting_{setting}")
         levels.append(vagc)
@@ -258,6 +258,7 @@ def compare(directory, values, fits, feedback, ends):
         corner = bandwidth(frequency, measured)
         if corner is None:
             raise SimulationError(f"setting {setting}: the transistor Zt does not fall 3 dB within the sweep")
+        corners.append(corner)
         measured_db = 20 * np.log10(np.abs(measured))
         predicted_db = 20 * np.log10(np.abs(predicted))
         band = frequency <= corner
@@ -270,7 +271,7 @@ def compare(directory, values, fits, feedback, ends):
     model_bandwidth = bandwidth(frequency, maximum)
     if model_bandwidth is None:
         raise FitError("the model's Zt at maximum gain does not fall 3 dB within the sweep")
-    return errors, levels, model_bandwidth, float(20 * np.log10(np.abs(np.interp(1e3, frequency, maximum))))
+    return errors, corners, model_bandwidth, float(20 * np.log10(np.abs(np.interp(1e3, frequency, maximum))))
 
 
 def compare_noise(directory, fits, feedback, ends, sources):
@@ -281,7 +282,8 @@ def compare_noise(directory, fits, feedback, ends, sources):
     write_csv(directory / "noise_spectrum.csv", ["frequency_hz", "transistor_pa_rthz", "model_pa_rthz"],
               [[f"{f:.6g}", f"{m * 1e12:.6g}", f"{p * 1e12:.6g}"] for f, m, p in zip(frequency, measured, predicted)])
     at = np.argmin(np.abs(frequency - NOISE_FREQUENCY))
-    return float(predicted[at] * 1e12), float(measured[at] * 1e12), float(np.max(np.abs(20 * np.log10(predicted / measured))))
+    worst = float(np.max(np.abs(20 * np.log10(predicted / measured))))
+    return float(predicted[at] * 1e12), float(measured[at] * 1e12), worst
 
 
 # AGC MAP
@@ -329,7 +331,7 @@ def main():
         feedback, mt_error = fit_feedback(directory, values, temp_c)
         fits = {side: fit_core(directory, side) for side in ("bottom", "top")}
         sources = fit_noise(directory, netlist, fits["bottom"][3])
-        errors, levels, model_bandwidth, zt_max = compare(directory, values, fits, feedback, ends)
+        errors, corners, model_bandwidth, zt_max = compare(directory, values, fits, feedback, ends)
         noise_model, noise_transistor, noise_error = compare_noise(directory, fits, feedback, ends, sources)
 
         detector, integrator, transconductance = fit_agc(directory, values, ends)
@@ -389,6 +391,7 @@ def main():
         *((f"zt_error_setting{index}_db", error) for index, error in enumerate(errors, start=1)),
         ("zt_max_dbohm", zt_max),
         ("bw_khz", model_bandwidth / 1e3),
+        ("bw_transistor_khz", corners[0] / 1e3),
         ("thd_dbc", thd),
         ("thd_vagc_v", settled_vagc),
         ("noise_pa_rthz", noise_model),

@@ -114,7 +114,8 @@ make channel    # the 60-pulse channel bench at tt, printing its figures
 make test       # the tests of the measurement package
 ```
 
-`make layout` draws tia_core from the kit's PCells with KLayout into build/gds/tia_core.gds, which
+`make bench BENCH=model CORNER=tt` runs the model bench, which fits the channel model to block
+runs of that corner and compares it with tia_core at five AGC settings. `make layout` draws tia_core from the kit's PCells with KLayout into build/gds/tia_core.gds, which
 both configurations read, and `make layout-picture` redraws doc/tia_core_layout.png from it.
 `make bench BENCH=tia_ac CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs
 the whole sign-off of the channel (`signoff run signoff/griplight.toml`). `.ci/run` also runs
@@ -127,4 +128,6 @@ records. Only a run whose last line is SIGNOFF PASS is signed off. While anythin
 
 - doc/design_review.rst: the findings of the plan's review, with the run that covers each.
 - doc/failures.md: the design failures met, with cause and fix.
+- doc/model.md: the channel model, the block runs it is fitted to, and its comparison with the
+  transistors.
 - signoff/pending: what is not built or not met yet, with the reason.

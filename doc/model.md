@@ -1,0 +1,139 @@
+# Channel model
+
+The model describes the TIA core and the AGC loop with a few equations whose constants come from
+block simulations at the corner being judged. It is fitted and checked by the `model` bench, a
+command bench that runs three decks through the corner's header and cells, fits the model, and
+compares it with a closed-loop .ac of tia_core that the fit never sees. The code is
+griplight/model.py (equations and fits) and griplight/model_bench.py (decks, reading, comparison).
+
+## Block simulations
+
+| Deck | Loop | Runs | Gives |
+|---|---|---|---|
+| model_core | DC closed through 1 TH, FB and IN held at AC ground through 1 F | .ac with IN driven, with FB driven, with a current into TIA_OUT, at both ends of VAGC; .noise from 10 Hz to 1 MHz at the bottom; .dc of V(FB) - V(IN) from -50 to 150 mV at VAGC 0 and at eight levels from the bottom to the top, with IN and FB held by sources | a(s), Yo(s), IN's and FB's admittances, the post amplifier's gain, each device's output noise, the feedback's static I-V |
+| model_agc | peak_detector and agc_integrator alone, VPK held by a source | .dc of VPK with no pulse and with a 0.45 V error, .dc of the error at VPK = VREF, .ac of VPK and VAGC, a 120 mV pulse under the held level | bleed, clamp, charge limit, charge against error, hold and integrator capacitance, integrator output and attack current, the timed sink, the ends of VAGC |
+| model_compare | closed | the trim search and the five settings of tia_loop, .ac from 10 Hz to 10 MHz at each, .noise at the bottom | the transistor Zt and input noise for the comparison |
+
+Every deck runs the same 27 C trim search as the other tia_core benches, so Rf is the trimmed one.
+The decks write plain tables and echo their scalars, and the bench fails on any ngspice error, a
+missing end marker, a garbled table or a fit outside its tolerance.
+
+## Transimpedance
+
+We write the core as two nodes, IN and TIA_OUT (which is FB in the closed loop), and solve
+
+```
+[ s Cin + G_in + s Cf        -(G_fb + s Cf)               ] [V_in ]   [-I]
+[ gm(s) - G_in - s Cf        Yo(s) + s Cfb + G_fb + s Cf  ] [V_out] = [ 0]
+```
+
+for a current I that light draws out of IN, so Zt = V_out / I. This is the project's own
+derivation, from Kirchhoff's current law at both nodes with a small-signal transconductor gm(s)
+from IN into TIA_OUT.
+
+- G_in and G_fb are the feedback network's conductances seen from IN and from FB. Rf gives its
+  slope at the operating point to both. MT gives its source conductance to G_in and its drain
+  conductance to G_fb. They differ because 50 nA of ambient already puts up to 50 mV across MT.
+- The operating point solves I_Rf(v) + I_MT(VAGC, V_IN, V_IN + v) = 50 nA for v.
+- Rf is a cubic fitted to the sweep at VAGC = 0.
+- MT is the long-channel charge model of Enz and Vittoz (Charge-Based MOS Transistor Modeling, the
+  long-channel static model), I = Ispec [F((Vp - V_S)/Ut) - F((Vp - V_D)/Ut)] with
+  F(x) = ln^2(1 + e^(x/2)) and Vp = (VAGC - VT0)/n, fitted by least squares to the eight sweeps
+  with IN held at its closed-loop level.
+- gm(s) = gm0 (1 - s/wz)/(1 + s/wp) and Yo(s) = Go (1 + s/wz1)/(1 + s/wp1) (1 + s/wz2)/(1 + s/wp2)
+  + s Co, as for a cascode stage (Razavi, Design of Analog CMOS Integrated Circuits, chapter 6). The
+  low doublet is the post amplifier's baseline filter on TIA_OUT. Yo is fitted to the output
+  impedance and gm(s) to a(s) Yo(s), both up to 3 MHz.
+- Cin (photodiode included), Cf and Cfb come from the driven-port admittances. TIA_OUT's own
+  coupling to IN is multiplied by the open-loop gain in the open-loop run, so a linear fit of
+  IN's admittance against s and s (1 - a(s)) separates it, and it is added to Cf.
+- The amplifier and the capacitances are fitted at both ends of VAGC and interpolated linearly in
+  VAGC between them.
+
+With gm0 taken to infinity the solution is Zt = 1/(G_fb + s Cf), which is Rf || MT || Cf, and a test
+holds the model to that.
+
+## Input noise
+
+Each noise source is carried to TIA_OUT through the same matrix and divided by Zt.
+
+- Rf and MT give a current between FB and IN of 4kT (G_Rf + (g_S + g_D)/2). The mean of MT's two
+  conductances is its channel conductance near Vds = 0, whose thermal noise is 4kT g (Enz and
+  Vittoz, the chapter on noise).
+- M1's noise is a voltage at its gate, e_n^2 = e_w^2 (1 + f_e/f). It enters TIA_OUT as gm(s) e_n,
+  which is the familiar e_n times the input admittance once referred to IN.
+- The load, the cascodes and the bias give a current into TIA_OUT, i_o^2 = i_w^2 + k_o/f +
+  (i_b^2 + k_b/f)/(1 + (f/f_b)^2). The last term is the bias noise through the load's gate filter.
+
+The open-loop .noise gives each device's share at TIA_OUT. We divide M1's fingers (the NMOS in
+tia_core whose gate is IN) by |a|^2 for e_n, and the rest by |Zo|^2 for i_o. The feedback devices
+give nothing there, because both of their ends are at AC ground.
+
+## Distortion
+
+Light draws 0 to 400 nA from IN on top of 50 nA of ambient, so the stimulus is a sine of 200 nA
+amplitude on 250 nA. The loop holds IN still, so the feedback voltage is the inverse of the static
+I-V of Rf || MT at that current, and its harmonics 2 to 10 over one period give thd_dbc. The VAGC
+used is the one that the model's own AGC map settles to for 400 nA pulses (thd_vagc_v). The
+amplifier's finite gain, which moves IN by a few mV, is left out.
+
+## AGC loop
+
+The map steps the hold voltage and VAGC through one period of 1 ms at a time, from the start of one
+pulse to the next. This is the project's own construction from the block currents.
+
+- The pulse at POP - PON is the post amplifier's mid-band gain (at 10 kHz) times the step of the
+  feedback voltage from 50 nA to 50 nA plus the pulse current.
+- During the 50 us pulse the hold moves by (I_charge + I_idle(VPK) - I_sink)/C_hold in 0.5 us
+  steps. I_charge is the lower of the charge against the error and the charge limit at that VPK.
+  I_idle is the bleed and clamp. I_sink is the timed sink, taken as a constant current whose
+  charge and peak match the pulse run.
+- The integrator adds its output current against VPK, and the attack current scaled by the share
+  of the charge limit in use, into C_int. Between pulses only the bleed, the clamp and the
+  integrator act, in 10 us steps. VAGC is held between its ends.
+- The settle time and undershoot use the same rules as the channel bench (0.5 dB band, final
+  amplitude the mean of the last five pulses).
+
+A map whose loop gain from pulse to pulse is under 2 settles, and one over 2 does not, which the
+tests check on the linear map x(k+1) = x(k) - L (x(k) - x*).
+
+The map gives the amplitude at POP - PON. The output followers and the ADC load are not in it.
+
+## Comparison and figures
+
+The transistor Zt and the model are compared at the five VAGC settings of tia_loop (bottom, top and
+three levels in equal steps of Zt at 1 kHz). The band of each setting runs from 10 Hz to that
+setting's own -3 dB frequency on transistors, which reaches 600 kHz at the top. zt_error_db is the
+worst |model - transistor| in dB over the five bands.
+
+| Figure | Meaning |
+|---|---|
+| zt_error_db | worst Zt error over the five settings (row model_agreement, at most 1 dB) |
+| bw_khz | model's -3 dB bandwidth at maximum gain (row model_bandwidth, at least 40 kHz) |
+| thd_dbc | harmonic distortion at 400 nA peak at the settled VAGC (stretch row distortion) |
+| zt_max_dbohm | model's Zt at 1 kHz at maximum gain |
+| noise_pa_rthz, noise_transistor_pa_rthz | input noise at 10 kHz, model and transistor |
+| noise_error_db | worst noise error from 10 Hz to 1 MHz |
+| mt_fit_error_pct | worst MT fit residual, in percent of each curve's peak |
+| post_40na_mv, post_400na_mv, agc_ratio_db | settled POP - PON amplitude from the map |
+| agc_settle_ms, agc_undershoot_db | map settle times after power-up and after the 40 to 400 nA step, and the dip after the step |
+
+The bench also writes zt_compare.csv, noise_spectrum.csv, model_parameters.json and agc_map.csv
+(settled amplitude, settle time, undershoot and VAGC for 40, 100, 200 and 400 nA) into its run
+folder.
+
+## Results
+
+From `signoff sim signoff/griplight.toml model --corner C` on the commit that added this note
+(extracted tia_core, schematic of the other blocks).
+
+RESULTS_TABLE
+
+## Limits of the model
+
+- MT's fit leaves up to 4 % of a curve's peak. The worst Zt error sits at the top of VAGC, where MT
+  sets Zt alone.
+- The distortion covers only the feedback network's static nonlinearity at low frequency.
+- The AGC map takes the detector's DC characteristics as instantaneous and the timed sink as a
+  constant current. It does not model the post amplifier's baseline droop during a pulse or the
+  output followers.
