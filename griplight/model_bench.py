@@ -24,6 +24,8 @@ AGC_PULSES = 30
 THD_CURRENT = 400e-9
 NOISE_FREQUENCY = 10e3
 POST_FREQUENCY = 10e3  # mid-band, above the baseline filter and below the pulse edges
+VREF = 0.15  # V, the bench reference of model_agc
+SINK_PULSE_START = 10e-6  # s, the pulse of model_agc's re-acquisition run
 CLOSURE = 0.05
 
 
@@ -218,11 +220,10 @@ def fit_agc(directory, values, ends):
     level = vpk["v-sweep"]
     idle = model.Table(level, vpk["hold_idle"])
     limit = model.Table(level, vpk["hold_charge"] - vpk["hold_idle"])
-    reference = 0.15
-    charge = model.Table(error["v-sweep"] - reference, error["hold_error"] - idle(reference))
+    charge = model.Table(error["v-sweep"] - VREF, error["hold_error"] - idle(VREF))
 
     time, current = pulse["time"], pulse["hold_pulse"]
-    before = current[time < 9e-6]
+    before = current[time < SINK_PULSE_START - 1e-6]
     if before.size < 3:
         raise SimulationError("agc_pulse.txt: too few points before the pulse")
     sink = np.mean(before) - current
@@ -236,11 +237,11 @@ def fit_agc(directory, values, ends):
                                   model.Table(level, vpk["agc_idle"]),
                                   model.Table(level, vpk["agc_charge"] - vpk["agc_idle"]),
                                   number(values, "model_agc", "vagc_bottom_v"),
-                                  number(values, "model_agc", "vagc_top_v"), reference)
+                                  number(values, "model_agc", "vagc_top_v"), VREF)
     if abs(integrator.bottom - ends[0]) > 0.02 or abs(integrator.top - ends[1]) > 0.02:
         raise FitError(f"VAGC ends differ between decks: {integrator.bottom:.3f}, {integrator.top:.3f} "
                        f"against {ends[0]:.3f}, {ends[1]:.3f} V")
-    transconductance = float(np.gradient(vpk["agc_idle"], level)[np.argmin(np.abs(level - reference))])
+    transconductance = float(np.gradient(vpk["agc_idle"], level)[np.argmin(np.abs(level - VREF))])
     return detector, integrator, transconductance
 
 

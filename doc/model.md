@@ -124,10 +124,30 @@ folder.
 
 ## Results
 
-From `signoff sim signoff/griplight.toml model --corner C` on the commit that added this note
-(extracted tia_core, schematic of the other blocks).
+From `signoff sim signoff/griplight.toml model --corner C` on commit 3aa6c57 (extracted tia_core,
+schematic of the other blocks). The post amplifier's mid-band gain of the map is 3.95, 3.99 and 3.82.
 
-RESULTS_TABLE
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| zt_error_db (worst setting) | 0.353 (5) | 0.484 (5) | 0.215 (5) |
+| bw_khz, model / transistor | 59.42 / 59.43 | 52.50 / 52.47 | 74.49 / 74.88 |
+| zt_max_dbohm, model | 120.22 | 120.42 | 119.00 |
+| thd_dbc (thd_vagc_v) | -26.5 (0.618 V) | -24.6 (0.693 V) | -27.6 (0.541 V) |
+| input noise at 10 kHz, model / transistor (pA/rtHz) | 0.158 / 0.157 | 0.147 / 0.146 | 0.192 / 0.193 |
+| noise_error_db, 10 Hz to 1 MHz | 1.02 | 0.78 | 1.18 |
+| mt_fit_error_pct | 3.9 | 3.9 | 4.1 |
+| post_40na_mv / post_400na_mv | 164.2 / 159.9 | 173.2 / 171.7 | 140.0 / 161.3 |
+| agc_settle_ms, power-up / step | 0.5 / 16.5 | 0.5 / 20.5 | 0.5 / 18.5 |
+| agc_undershoot_db | 0.000 | 0.003 | 0.007 |
+
+model_agreement and model_bandwidth are met at all three corners. The distortion stretch row is
+missed by 12 to 15 dB. At the gain that 400 nA pulses settle to, MT sets the feedback alone and
+carries 5 to 45 mV, a large share of its gate overdrive, so the second harmonic dominates.
+
+The planted Cf fault (25 pF for 2.5 pF) is aimed at model_bandwidth as well. The model reads Cf from
+the simulated FB-to-IN admittance, so the tt fit above with 22.5 pF added to Cf gives 6.2 kHz
+instead of 59.4 kHz. The faults check itself was not run for this note, because it reruns the whole
+specification first.
 
 ## Limits of the model
 
