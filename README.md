@@ -93,6 +93,15 @@ netlist column below says what was simulated, as each run's cells.spice shows.
 | track_loop_stability (project row) | at most 23 % overshoot | 0.010 | fast_hot | 0 to 0.010 | extracted | met |
 | clamp_loop_stability (project row) | at most 23 % overshoot | 0.13 | slow_cold | 0 to 0.13 | extracted | met |
 
+The model bench came after that run. Its rows from `signoff sim signoff/griplight.toml model`
+on commit 3aa6c57, one corner at a time, are below. doc/model.md gives the rest of its figures.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| model_agreement, worst Zt error at five AGC settings | at most 1 dB | 0.353 | 0.484 | 0.215 | met |
+| model_bandwidth (project row), model at maximum gain | at least 40 kHz | 59.4 | 52.5 | 74.5 | met |
+| distortion (stretch), model at 400 nA | at most -40 dBc | -26.5 | -24.6 | -27.6 | missed |
+
 Both planted faults of the channel were caught in the same run: Cf entered as 25 pF in the
 schematic and the drawn MIM fails bandwidth, and the start-up device's gate left on VSS fails
 startup_time. `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match,
