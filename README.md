@@ -93,6 +93,15 @@ netlist column below says what was simulated, as each run's cells.spice shows.
 | track_loop_stability (project row) | at most 23 % overshoot | 0.010 | fast_hot | 0 to 0.010 | extracted | met |
 | clamp_loop_stability (project row) | at most 23 % overshoot | 0.13 | slow_cold | 0 to 0.13 | extracted | met |
 
+The model bench came after that run. Its rows from `signoff sim signoff/griplight.toml model`
+on commit 3aa6c57, one corner at a time, are below. doc/model.md gives the rest of its figures.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| model_agreement, worst Zt error at five AGC settings | at most 1 dB | 0.353 | 0.484 | 0.215 | met |
+| model_bandwidth (project row), model at maximum gain | at least 40 kHz | 59.4 | 52.5 | 74.5 | met |
+| distortion (stretch), model at 400 nA | at most -40 dBc | -26.5 | -24.6 | -27.6 | missed |
+
 Both planted faults of the channel were caught in the same run: Cf entered as 25 pF in the
 schematic and the drawn MIM fails bandwidth, and the start-up device's gate left on VSS fails
 startup_time. `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match,
@@ -182,7 +191,9 @@ the netlist of each cell, as the run folder's cells.spice gives it. A missing fi
 value that is not a finite number or an empty table stops the script with a one-line reason and
 no plot.
 
-`make layout` draws tia_core from the kit's PCells with KLayout into build/gds/tia_core.gds, which
+`make bench BENCH=model CORNER=tt` runs the model bench, which fits the channel model to block
+runs of that corner and compares it with tia_core at five AGC settings. `make layout` draws tia_core
+from the kit's PCells with KLayout into build/gds/tia_core.gds, which
 both configurations read, and `make layout-picture` redraws doc/tia_core_layout.png from it.
 `make bench BENCH=tia_ac CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs
 the whole sign-off of the channel (`signoff run signoff/griplight.toml`). `.ci/run` also runs
@@ -196,4 +207,6 @@ records. Only a run whose last line is SIGNOFF PASS is signed off. While anythin
 - doc/design_review.rst: the findings of the plan's review, with the run that covers each.
 - doc/failures.md: the design failures met, with cause and fix.
 - doc/channel_tt.png: the 60-pulse channel run at tt, drawn by `make channel`.
+- doc/model.md: the channel model, the block runs it is fitted to, and its comparison with the
+  transistors.
 - signoff/pending: what is not built or not met yet, with the reason.
