@@ -11,6 +11,12 @@ CHANNEL_SIM := signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(CHA
 PEAK_CURRENT ?= 1u
 VAGC ?= 0.585
 AMPLITUDE ?= 200n
+MODEL_RUN := build/signoff/model-tt
+MODEL_TABLES := $(MODEL_RUN)/spec/model/tt
+MODEL_SIM := signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+MODEL_DONE := $(MODEL_TABLES)/model_parameters.json
+RECORDS := build/records
+RECORD_NAMES := agc_transfer linearity distortion
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop review_postamp_dc \
 	review_buffer_gain review_integrator
@@ -21,7 +27,7 @@ export KLAYOUT_PATH
 .PHONY: channel test bench signoff layout layout-picture review review-step review-large-signal \
 	review-trim-switch review-postamp review-buffer review-trim-70c review-agc-mid review-loop \
 	review-integrator review-crossings review-channel-skew review-noise review-agc-point review-distortion \
-	review-linearity
+	review-linearity record-agc-transfer record-linearity record-distortion records records-plot
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -121,3 +127,34 @@ review-distortion: $(SETUP) $(GDS)
 
 review-linearity: $(SETUP) $(GDS)
 	signoff sim $(REVIEW) review_linearity --corner tt --at vagc=$(VAGC) --out build/signoff/review-linearity
+
+# MODEL RECORDS OUTSIDE CI
+# One model run at tt feeds every record. The bench writes model_parameters.json only after all its
+# fits, so the file stands for a finished run.
+$(MODEL_DONE): $(SETUP) $(GDS) $(CONFIG) $(wildcard cells/*.sp) $(wildcard benches/model_*.sp) \
+	$(wildcard benches/*.inc) griplight/model.py griplight/model_bench.py
+	$(MODEL_SIM)
+
+# Each record keeps its output and exit status in build/records/NAME.log, failures included.
+RECORD = $(PYTHON) -m griplight.records $$name $(MODEL_TABLES) --out $(RECORDS)/$$name.csv \
+	>$(RECORDS)/$$name.log 2>&1; code=$$?; cat $(RECORDS)/$$name.log; echo "exit $$code" >>$(RECORDS)/$$name.log
+
+record-agc-transfer: $(MODEL_DONE)
+	mkdir -p $(RECORDS)
+	name=agc_transfer; $(RECORD); exit $$code
+
+record-linearity: $(MODEL_DONE)
+	mkdir -p $(RECORDS)
+	name=linearity; $(RECORD); exit $$code
+
+record-distortion: $(MODEL_DONE)
+	mkdir -p $(RECORDS)
+	name=distortion; $(RECORD); exit $$code
+
+records: $(MODEL_DONE)
+	mkdir -p $(RECORDS)
+	status=0; for name in $(RECORD_NAMES); do $(RECORD); [ $$code -eq 0 ] || status=1; done; exit $$status
+
+records-plot: record-agc-transfer
+	$(PYTHON) -m griplight.plots agc_transfer tt=$(RECORDS)/agc_transfer.csv --out doc/agc_transfer.png \
+		--command "$(MODEL_SIM); python3 -m griplight.records agc_transfer $(MODEL_TABLES)"

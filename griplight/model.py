@@ -119,16 +119,16 @@ class Feedback:
     triode: Triode
     input_level: float  # V, DC level of IN
 
-    def current(self, vagc, voltage):
-        drain = self.input_level + voltage
-        return self.resistor.current(voltage) + self.triode.current(vagc, self.input_level, drain)
+    def current(self, vagc, voltage, input_level=None):
+        source = self.input_level if input_level is None else input_level
+        return self.resistor.current(voltage) + self.triode.current(vagc, source, source + voltage)
 
-    def voltage(self, vagc, current):
+    def voltage(self, vagc, current, input_level=None):
         """V(FB) - V(IN) that carries current, the inverse of the static I-V."""
         low, high = -0.2, 1.0
-        if not self.current(vagc, low) < current < self.current(vagc, high):
+        if not self.current(vagc, low, input_level) < current < self.current(vagc, high, input_level):
             raise FitError(f"{current * 1e9:.1f} nA lies outside the feedback's range at VAGC {vagc:.3f} V")
-        return optimize.brentq(lambda v: self.current(vagc, v) - current, low, high, xtol=1e-9)
+        return optimize.brentq(lambda v: self.current(vagc, v, input_level) - current, low, high, xtol=1e-9)
 
     def conductances(self, vagc, current=AMBIENT_CURRENT):
         """(G_in, G_fb) of the network at its operating point, Rf included in both."""
@@ -356,17 +356,43 @@ def resistor_noise(resistance, temp_c):
 # voltage follows the inverse of the network's static I-V. Harmonics of that voltage over one
 # period of a sine give the distortion (Channel model, section Distortion).
 
-def harmonic_distortion(feedback, vagc, mean=250e-9, amplitude=200e-9, points=SIGNAL_POINTS, harmonics=HARMONICS):
+def sine_harmonics(response, mean, amplitude, points=SIGNAL_POINTS, harmonics=HARMONICS):
+    """Peak amplitudes of harmonics 1 to harmonics of response(current) over one period of a sine."""
     phase = 2 * np.pi * np.arange(points) / points
-    voltage = np.array([feedback.voltage(vagc, mean + amplitude * np.sin(angle)) for angle in phase])
-    spectrum = np.abs(np.fft.rfft(voltage)) / points
-    fundamental = spectrum[1]
-    if not fundamental > 0:
-        raise FitError("no fundamental in the feedback voltage")
-    power = np.sum(spectrum[2:harmonics + 1] ** 2)
+    voltage = np.array([response(mean + amplitude * np.sin(angle)) for angle in phase])
+    spectrum = 2 * np.abs(np.fft.rfft(voltage)) / points
+    if not spectrum[1] > 0:
+        raise FitError("no fundamental in the response")
+    return spectrum[1:harmonics + 1]
+
+
+def harmonic_distortion(feedback, vagc, mean=250e-9, amplitude=200e-9, points=SIGNAL_POINTS, harmonics=HARMONICS):
+    spectrum = sine_harmonics(lambda current: feedback.voltage(vagc, current), mean, amplitude, points, harmonics)
+    fundamental = spectrum[0]
+    power = np.sum(spectrum[1:] ** 2)
     if power == 0:
         return -np.inf
     return float(10 * np.log10(power / fundamental ** 2))
+
+
+# DC TRANSFER WITH THE AMPLIFIER
+# At DC the output node gives gm0 dV(IN) + Go dV(TIA_OUT) + dI = 0 for a change dI of the current
+# that light draws through the feedback, so IN falls by about dI/gm0. At the settled gain gm0 is only
+# a few times the feedback's conductance, so this share of TIA_OUT is not small. The amplifier is
+# taken as linear about its operating point at the ambient.
+
+def static_output(core, vagc, current, ambient=AMBIENT_CURRENT, tolerance=1e-9, iterations=50):
+    """(TIA_OUT, IN) at DC for a current drawn out of IN, the ambient included."""
+    feedback, amplifier = core.feedback, core.amplifier
+    rest = feedback.input_level + feedback.voltage(vagc, ambient)
+    output = rest
+    for _ in range(iterations):
+        level = feedback.input_level - (current - ambient + amplifier.output_conductance * (output - rest)) / amplifier.gm
+        updated = level + feedback.voltage(vagc, current, level)
+        if abs(updated - output) < tolerance:
+            return updated, level
+        output = updated
+    raise FitError(f"no DC solution at {current * 1e9:.1f} nA and VAGC {vagc:.3f} V")
 
 
 # AGC LOOP

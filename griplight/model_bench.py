@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -60,10 +61,18 @@ def finish_deck(name, process, log, directory):
     """Echoed values of a finished run, or SimulationError."""
     process.wait()
     log.close()
-    text = (directory / f"{name}.log").read_text(errors="replace")
+    return read_log(name, directory, process.returncode)
+
+
+def read_log(name, directory, returncode=0):
+    """Echoed values of the log of one deck, as a finished run left it in the run folder."""
+    path = Path(directory) / f"{name}.log"
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if process.returncode != 0 or errors:
-        raise SimulationError(f"{name}: ngspice exit {process.returncode}; " + "; ".join(errors[:3]))
+    if returncode != 0 or errors:
+        raise SimulationError(f"{name}: ngspice exit {returncode}; " + "; ".join(errors[:3]))
     values = {}
     for line in text.splitlines():
         match = ECHO.match(line.strip())
@@ -245,6 +254,41 @@ def fit_agc(directory, values, ends):
     return detector, integrator, transconductance
 
 
+@dataclass
+class Channel:
+    feedback: model.Feedback
+    mt_error: float
+    fits: dict  # (amplifier, capacitances, post gain, open-loop table) at each end of VAGC
+    ends: tuple
+    detector: model.Detector
+    integrator: model.Integrator
+    transconductance: float
+    post_gain: float
+
+    def amplitude(self, vagc, current):
+        """Pulse amplitude at POP - PON for a pulse current on top of the ambient."""
+        return self.post_gain * (self.feedback.voltage(vagc, model.AMBIENT_CURRENT + current)
+                                 - self.feedback.voltage(vagc, model.AMBIENT_CURRENT))
+
+    def loop(self):
+        return model.Loop(self.detector, self.integrator, self.amplitude)
+
+
+def fit_channel(directory, values, temp_c):
+    """Feedback, amplifier and AGC loop from the tables and echoed values of one run."""
+    ends = (number(values, "model_core", "vagc_bottom_v"), number(values, "model_core", "vagc_top_v"))
+    feedback, mt_error = fit_feedback(directory, values, temp_c)
+    fits = {side: fit_core(directory, side) for side in ("bottom", "top")}
+    detector, integrator, transconductance = fit_agc(directory, values, ends)
+    return Channel(feedback, mt_error, fits, ends, detector, integrator, transconductance, fits["bottom"][2])
+
+
+def settled_level(loop, current=THD_CURRENT, pulses=AGC_PULSES):
+    """VAGC at the end of a train of equal pulses from power-up."""
+    _, levels = model.run_loop(loop, [current] * pulses)
+    return float(levels[-1])
+
+
 # COMPARISON
 
 def compare(directory, values, fits, feedback, ends):
@@ -328,22 +372,15 @@ def main():
 
     try:
         values = run_decks(directory, header, netlist)
-        ends = (number(values, "model_core", "vagc_bottom_v"), number(values, "model_core", "vagc_top_v"))
-        feedback, mt_error = fit_feedback(directory, values, temp_c)
-        fits = {side: fit_core(directory, side) for side in ("bottom", "top")}
+        channel = fit_channel(directory, values, temp_c)
+        feedback, mt_error, fits, ends = channel.feedback, channel.mt_error, channel.fits, channel.ends
+        detector, integrator, post_gain = channel.detector, channel.integrator, channel.post_gain
+        transconductance = channel.transconductance
         sources = fit_noise(directory, netlist, fits["bottom"][3])
         errors, corners, model_bandwidth, zt_max = compare(directory, values, fits, feedback, ends)
         noise_model, noise_transistor, noise_error = compare_noise(directory, fits, feedback, ends, sources)
 
-        detector, integrator, transconductance = fit_agc(directory, values, ends)
-        post_gain = fits["bottom"][2]
-
-        def amplitude(vagc, current):
-            return post_gain * (feedback.voltage(vagc, model.AMBIENT_CURRENT + current)
-                                - feedback.voltage(vagc, model.AMBIENT_CURRENT))
-
-        loop = model.Loop(detector, integrator, amplitude)
-        settled, first_settle, step_settle, dip = agc_map(directory, loop)
+        settled, first_settle, step_settle, dip = agc_map(directory, channel.loop())
         settled_vagc = settled[THD_CURRENT][1]
         thd = model.harmonic_distortion(feedback, settled_vagc)
     except (SimulationError, FitError, ValueError) as error:

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from griplight import model, model_bench  # noqa: E402
+from griplight import model, model_bench, records  # noqa: E402
 from griplight.model import FitError  # noqa: E402
 
 TEMP_C = 27.0
@@ -306,3 +306,202 @@ def test_bench_exits_non_zero_on_a_garbled_table(tmp_path, monkeypatch, capsys):
 def test_bench_exits_non_zero_without_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main() != 0
+
+
+# DC TRANSFER
+
+def test_ideal_amplifier_holds_in_still():
+    ideal = core(triode_on(), gm=1e12)
+    output, level = model.static_output(ideal, 0.55, 300e-9)
+    assert level == pytest.approx(INPUT_LEVEL, abs=1e-9)
+    assert output == pytest.approx(INPUT_LEVEL + ideal.feedback.voltage(0.55, 300e-9), abs=2e-9)
+
+
+@pytest.mark.parametrize("vagc", [0.36, 0.55, 0.65])
+def test_dc_slope_is_the_transimpedance_at_zero_frequency(vagc):
+    finite = core(triode_on(), gm=20e-6)
+    step = 0.5e-9
+    slope = (model.static_output(finite, vagc, model.AMBIENT_CURRENT + step)[0]
+             - model.static_output(finite, vagc, model.AMBIENT_CURRENT - step)[0]) / (2 * step)
+    assert slope == pytest.approx(model.transimpedance([0.0], finite, vagc)[0].real, rel=1e-4)
+    assert slope < abs(model.feedback_impedance([0.0], finite, vagc)[0])
+
+
+# RECORDS
+
+def linear_core():
+    return core(resistor=model.Resistor(1 / RF))
+
+
+def test_linear_feedback_gives_a_straight_record():
+    light, output, _, line, deviation, zt, (error_pct, zt_low, zt_high) = records.linearity_record(linear_core(), 0.5)
+    expected = model.transimpedance([0.0], linear_core(), 0.5)[0].real
+    assert light[0] == pytest.approx(50e-9) and light[-1] == pytest.approx(450e-9)
+    assert len(light) == 401
+    assert error_pct < 1e-4
+    assert np.max(np.abs(deviation)) < 1e-4
+    assert zt_low == pytest.approx(expected, rel=1e-5)
+    assert zt_high == pytest.approx(expected, rel=1e-5)
+    assert np.allclose(zt, expected, rtol=1e-4)
+
+
+def test_linear_feedback_gives_no_harmonics_at_any_amplitude():
+    rows = records.distortion_record(linear_core(), 0.5)
+    assert [row[0] for row in rows] == pytest.approx(np.linspace(20e-9, 400e-9, 20))
+    for amplitude, mean, fundamental, thd, hd2, hd3, held in rows:
+        assert mean == pytest.approx(model.AMBIENT_CURRENT + amplitude)
+        assert fundamental == pytest.approx(amplitude * model.transimpedance([0.0], linear_core(), 0.5)[0].real,
+                                            rel=1e-5)
+        assert thd < -100 and hd2 < -100 and hd3 < -100 and held < -100
+
+
+def test_triode_record_bends_and_distorts_more_with_amplitude():
+    curved = core(triode_on(), gm=40e-6)
+    *_, (error_pct, zt_low, zt_high) = records.linearity_record(curved, 0.55)
+    assert error_pct > 0.1
+    assert zt_high > zt_low
+    thd = [row[3] for row in records.distortion_record(curved, 0.55, [50e-9, 100e-9, 200e-9])]
+    assert thd[0] < thd[1] < thd[2] < -10
+
+
+def test_regulating_map_gives_equal_settled_amplitudes():
+    loop = synthetic_loop(20e-9)
+    rows = records.agc_transfer(loop, np.geomspace(100e-9, 800e-9, 5), pulses=60)
+    finals = [row[1] for row in rows]
+    assert all(row[5] for row in rows)
+    assert all(row[2] is not None for row in rows)
+    assert 20 * np.log10(max(finals) / min(finals)) < 0.5
+    assert [row[4] for row in rows] == sorted(row[4] for row in rows)
+
+
+def test_map_below_the_reference_is_kept_and_marked_unregulated():
+    loop = synthetic_loop(20e-9)
+    (current, final, settle, dip, vagc, regulated), = records.agc_transfer(loop, [10e-9])
+    assert current == 10e-9
+    assert final == pytest.approx(10e-9 * 4e6, rel=1e-6)
+    assert vagc == pytest.approx(0.35)
+    assert not regulated
+    assert records.rail_of(loop, vagc) == "bottom"
+
+
+def test_transfer_covers_10_na_to_1_ua():
+    assert len(records.TRANSFER_CURRENTS) >= 20
+    assert records.TRANSFER_CURRENTS[0] == pytest.approx(10e-9)
+    assert records.TRANSFER_CURRENTS[-1] == pytest.approx(1e-6)
+    assert np.allclose(np.diff(np.log(records.TRANSFER_CURRENTS)), np.log(10) / 10)
+
+
+def synthetic_fit():
+    loop = synthetic_loop(20e-9)
+    feedback = model.Feedback(model.Resistor(5e-6), triode_on(), INPUT_LEVEL)
+    capacitances = model.Capacitances(CIN, CF, 0.05e-12)
+    fits = {side: (amplifier(), capacitances, 4.0, None) for side in ("bottom", "top")}
+    channel = model_bench.Channel(feedback, 0.0, fits, (0.35, 0.7), loop.detector, loop.integrator, 0.0, 4.0)
+    return records.Fitted(channel, 0.55)
+
+
+@pytest.mark.parametrize("record, header", [
+    ("agc_transfer", "ipk_na,settled_mv,settle_ms,undershoot_db,vagc_v,regulated"),
+    ("linearity", "light_na,tia_mv,in_mv,line_mv,deviation_pct,zt_kohm"),
+    ("distortion", "amplitude_na,mean_na,fundamental_mv,thd_dbc,hd2_dbc,hd3_dbc,thd_held_dbc"),
+])
+def test_record_writes_its_table(tmp_path, monkeypatch, record, header):
+    monkeypatch.setattr(records, "load", lambda folder: synthetic_fit())
+    out = tmp_path / f"{record}.csv"
+    status = records.main([record, str(tmp_path), "--out", str(out)])
+    lines = out.read_text().splitlines()
+    assert lines[0] == header
+    expected = {"agc_transfer": 21, "linearity": 401, "distortion": 20}[record]
+    assert len(lines) == expected + 1
+    if record == "agc_transfer":
+        assert lines[0].startswith("ipk_na,settled_mv,settle_ms,undershoot_db")
+        assert {line.split(",")[-1] for line in lines[1:]} == {"0", "1"}
+    assert status == 0
+
+
+def test_unsettled_point_is_written_and_fails(tmp_path, monkeypatch, capsys):
+    fitted = synthetic_fit()
+    monkeypatch.setattr(records, "load", lambda folder: fitted)
+    monkeypatch.setattr(records, "TRANSFER_PULSES", 6)
+    out = tmp_path / "agc_transfer.csv"
+    assert records.main(["agc_transfer", str(tmp_path), "--out", str(out)]) == 1
+    assert len(out.read_text().splitlines()) == 22
+    assert ",nan," in out.read_text()
+    assert "no settle time" in capsys.readouterr().err
+
+
+def folder_with_logs(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+    levels = "".join(f"feedback_level_{level} = {0.35 + 0.04 * level}\n" for level in range(1, 9))
+    (tmp_path / "model_core.log").write_text(
+        f"vagc_bottom_v = 0.359\nvagc_top_v = 0.686\nfeedback_in_v = 0.255\n{levels}core_done = 1\n")
+    (tmp_path / "model_agc.log").write_text("hold_c_f = 1e-11\nagc_c_f = 7.2e-11\nagc_done = 1\n")
+    (tmp_path / "model_compare.log").write_text("compare_done = 1\n")
+    return tmp_path
+
+
+def run_record(folder, out):
+    out.write_text("ipk_na,settled_mv,settle_ms,undershoot_db\n1,2,3,4\n")
+    return records.main(["agc_transfer", str(folder), "--out", str(out)])
+
+
+def test_missing_folder_fails(tmp_path, capsys):
+    out = tmp_path / "agc_transfer.csv"
+    assert run_record(tmp_path / "absent", out) == 1
+    assert not out.exists()
+    assert "no such run folder" in capsys.readouterr().err
+
+
+def test_empty_folder_fails(tmp_path, capsys):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    out = tmp_path / "agc_transfer.csv"
+    assert run_record(folder, out) == 1
+    assert not out.exists()
+    assert "model_core.log: no such file" in capsys.readouterr().err
+
+
+def test_unfinished_log_fails(tmp_path, capsys):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    folder_with_logs(folder)
+    (folder / "model_agc.log").write_text("hold_c_f = 1e-11\n")
+    out = tmp_path / "agc_transfer.csv"
+    assert run_record(folder, out) == 1
+    assert not out.exists()
+    assert "agc_done missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("table", ["v-sweep i0\n0.2 1e-9\n0.1 x\n", "", "0.1 0.2\n0.3 0.4\n"])
+def test_garbled_table_fails(tmp_path, capsys, table):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    folder_with_logs(folder)
+    (folder / "core_feedback.txt").write_text(table)
+    out = tmp_path / "agc_transfer.csv"
+    assert run_record(folder, out) == 1
+    assert not out.exists()
+    assert "core_feedback.txt" in capsys.readouterr().err
+
+
+def test_missing_temperature_fails(tmp_path, capsys):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    folder_with_logs(folder)
+    (folder / "header.spice").write_text("* tt\n")
+    assert run_record(folder, tmp_path / "agc_transfer.csv") == 1
+    assert "no .temp line" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"vagc_settled_400na": {"value": "abc"}}', '{"other": 1}',
+                                  '{"vagc_settled_400na": {"value": NaN}}'])
+def test_garbled_parameters_fail(tmp_path, text):
+    if text is not None:
+        (tmp_path / "model_parameters.json").write_text(text)
+    with pytest.raises(ValueError):
+        records.bench_level(tmp_path)
+
+
+def test_parameters_are_read(tmp_path):
+    (tmp_path / "model_parameters.json").write_text('{"vagc_settled_400na": {"value": 0.6179, "unit": "V"}}')
+    assert records.bench_level(tmp_path) == 0.6179
