@@ -192,7 +192,10 @@ value that is not a finite number or an empty table stops the script with a one-
 no plot.
 
 `make bench BENCH=model CORNER=tt` runs the model bench, which fits the channel model to block
-runs of that corner and compares it with tia_core at five AGC settings. `make layout` draws tia_core
+runs of that corner and compares it with tia_core at five AGC settings. `make records` runs the
+model's long records (AGC transfer, linearity and distortion) from one model run at tt into
+build/records, and `make records-plot` draws doc/agc_transfer.png from the first. doc/model.md
+gives their results and their check against the transistors. `make layout` draws tia_core
 from the kit's PCells with KLayout into build/gds/tia_core.gds, which
 both configurations read, and `make layout-picture` redraws doc/tia_core_layout.png from it.
 `make bench BENCH=tia_ac CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs
@@ -207,6 +210,7 @@ records. Only a run whose last line is SIGNOFF PASS is signed off. While anythin
 - doc/design_review.rst: the findings of the plan's review, with the run that covers each.
 - doc/failures.md: the design failures met, with cause and fix.
 - doc/channel_tt.png: the 60-pulse channel run at tt, drawn by `make channel`.
-- doc/model.md: the channel model, the block runs it is fitted to, and its comparison with the
-  transistors.
+- doc/model.md: the channel model, the block runs it is fitted to, its comparison with the
+  transistors, and its long records.
+- doc/agc_transfer.png: the model's AGC transfer at tt, drawn by `make records-plot`.
 - signoff/pending: what is not built or not met yet, with the reason.

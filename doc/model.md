@@ -149,11 +149,97 @@ the simulated FB-to-IN admittance, so the tt fit above with 22.5 pF added to Cf 
 instead of 59.4 kHz. The faults check itself was not run for this note, because it reruns the whole
 specification first.
 
+## Long records
+
+Three records are too long for CI and run from the folder of one model run at tt. They refit the
+model to the tables and logs in that folder with the bench's own fit functions, and they stop with
+a one-line reason when a log, a table or a fit fails. The refit must also settle to the bench's own
+VAGC for 400 nA pulses (model_parameters.json) within 0.1 mV, so a folder changed after its run is
+caught.
+
+| Target | Record | Points | Table (build/records) |
+|---|---|---|---|
+| `make record-agc-transfer` | loop map from power-up, 30 pulses | 21 pulse currents, 10 nA to 1 uA, ten a decade | agc_transfer.csv: ipk_na, settled_mv, settle_ms, undershoot_db, vagc_v, regulated |
+| `make record-linearity` | DC transfer at the settled VAGC | 50 to 450 nA through the feedback in 1 nA steps | linearity.csv: light_na, tia_mv, in_mv, line_mv, deviation_pct, zt_kohm |
+| `make record-distortion` | DC transfer at the settled VAGC, one period of a sine | amplitude A from 20 to 400 nA in 20 nA steps, on 50 nA + A | distortion.csv: amplitude_na, mean_na, fundamental_mv, thd_dbc, hd2_dbc, hd3_dbc, thd_held_dbc |
+
+`make records` runs all three and fails at the end if any did. Each target runs the model bench
+first when its run folder is missing or older than the circuits, benches or model code, and keeps
+the printed output and the exit status in build/records/NAME.log. `make records-plot` draws
+doc/agc_transfer.png from agc_transfer.csv.
+
+The AGC map keeps every point. Where VAGC ends within 1 mV of its bottom or top the loop does not
+regulate, and the row has regulated = 0 with the amplitude that the map gives at that end. A point
+that has no settle time or undershoot is written as nan, and the record then exits non-zero.
+
+The linearity and distortion records include the amplifier's DC gain, which the bench's distortion
+figure leaves out. At DC the output node gives gm0 dV(IN) + Go dV(TIA_OUT) + dI = 0, so IN falls by
+about dI/gm0 as light rises, and TIA_OUT follows the feedback voltage less that fall. At the settled
+gain gm0 (42.6 uS at tt) is only about 3.5 times the feedback conductance, so the fall is not small. The
+model's Zt at 50 nA and VAGC 0.618 V is 60.4 kOhm with it and 84.9 kOhm without it. The records solve
+the two node equations with the amplifier linear about its operating point at the ambient (model.py,
+static_output), and a test holds the slope of that solution to the transimpedance at zero frequency.
+thd_held_dbc repeats the bench's form with IN held still.
+
+### Results at tt
+
+From `make records` on commit 52ad293, with the model run `signoff sim signoff/griplight.toml model
+--corner tt --out build/signoff/model-tt` on the same commit. The map settles to VAGC = 0.6179 V for
+400 nA pulses, and both TIA records run there.
+
+- The loop regulates from 39.8 to 631 nA, where the settled amplitude stays within 159.9 to
+  164.0 mV (0.22 dB). Below 39.8 nA VAGC stays at its bottom (0.3593 V). From 794 nA VAGC is at its
+  top (0.6865 V), and the amplitude rises to 267.7 mV at 1 uA. The settle time grows from 11.5 ms at
+  50 nA to 24.5 ms at 631 nA.
+- Linearity is 1.82 % of the span, with Zt rising from 60.4 to 74.3 kOhm. With IN held still it
+  would be 3.47 %.
+- THD rises from -53.5 dBc at 20 nA to -23.2 dBc at 400 nA, and it is almost all second harmonic.
+  At 200 nA it is -31.8 dBc, against -26.5 dBc with IN held still (the bench's thd_dbc).
+
+### Check against transistors
+
+Each record was checked at one point with its review bench at tt, on the extracted core. The
+transistor runs were made on commit 5c80a70, whose circuits are those of 888d20c. VAGC was set to
+0.618 V, the model's value above, rounded.
+
+| Record | Point | Figure | Model | Transistors | Model less transistors |
+|---|---|---|---|---|---|
+| AGC transfer | 1 uA | settled amplitude (mV) | 267.7 (POP - PON) | 171.8 (OUTP - OUTN) | +95.9 (+3.9 dB) |
+| AGC transfer | 1 uA | settle_ms | 24.5 | 21.5 | +3.0 |
+| AGC transfer | 1 uA | undershoot_db | 0.000 | 0.003 | -0.003 |
+| AGC transfer | 1 uA | VAGC (V) | 0.6865 (top) | 0.6472 | +0.039 |
+| Linearity | 50 to 450 nA, VAGC 0.618 V | linearity_pct | 1.82 | 1.34 | +0.48 |
+| Linearity | 50 nA | Zt (kOhm) | 60.4 | 60.5 | -0.1 (-0.15 %) |
+| Linearity | 450 nA | Zt (kOhm) | 74.3 | 70.7 | +3.6 (+5.0 %) |
+| Distortion | A = 200 nA, VAGC 0.618 V | thd_dbc | -31.8 | -34.3 | +2.5 dB |
+| Distortion | A = 200 nA | hd3_dbc | -57.1 | -65.0 | +8.0 dB |
+| Distortion | A = 200 nA | fundamental (mV) | 13.30 | 13.06 | +0.24 (+1.8 %) |
+
+The transistor figures come from these commands:
+
+```
+make review-agc-point PEAK_CURRENT=1u
+make review-distortion VAGC=0.618 AMPLITUDE=200n
+make review-linearity VAGC=0.618
+```
+
+- The output followers' gain is 0.997, so POP - PON and OUTP - OUTN differ by well under 1 %.
+- At 1 uA the transistor loop regulates at 0.647 V, while the map runs out of VAGC between 631
+  and 794 nA. At 0.647 V the map's pulse for 1 uA would be 412 mV, so the transistor channel delivers
+  much less than the static step of the feedback voltage at that current. The map takes the post
+  amplifier as linear and the pulse as that static step.
+- The TIA records agree at 50 nA and move apart towards 450 nA, where the model's Zt is 5 % high.
+  The amplifier is linear in the model, so M1's own curvature over the 9.5 mV that IN falls is not
+  in it.
+- With IN held still, the bench's distortion figure is 7.8 dB above the transistors at the same
+  VAGC. The stretch row distortion is judged on that figure.
+
 ## Limits of the model
 
 - MT's fit leaves up to 4 % of a curve's peak. The worst Zt error sits at the top of VAGC, where MT
   sets Zt alone.
-- The distortion covers only the feedback network's static nonlinearity at low frequency.
+- The distortion covers only the feedback network's static nonlinearity at low frequency. The bench's
+  figure holds IN still, and the long records add the amplifier's DC gain but not its curvature.
 - The AGC map takes the detector's DC characteristics as instantaneous and the timed sink as a
   constant current. It does not model the post amplifier's baseline droop during a pulse or the
   output followers.
