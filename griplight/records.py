@@ -137,7 +137,7 @@ def distortion_record(core, vagc, amplitudes=SINE_AMPLITUDES, ambient=model.AMBI
 
 # OUTPUT
 
-def text(value, digits):
+def field(value, digits):
     return "nan" if value is None else f"{value:.{digits}f}"
 
 
@@ -155,8 +155,8 @@ def transfer_main(fitted, out):
     rows = agc_transfer(loop, TRANSFER_CURRENTS, TRANSFER_PULSES)
     table, missing = [], []
     for current, final, settle, dip, vagc, regulated in rows:
-        table.append([f"{current * 1e9:.2f}", f"{final * 1e3:.3f}", text(None if settle is None else settle * 1e3, 2),
-                      text(dip, 4), f"{vagc:.4f}", int(regulated)])
+        table.append([f"{current * 1e9:.2f}", f"{final * 1e3:.3f}", field(None if settle is None else settle * 1e3, 2),
+                      field(dip, 4), f"{vagc:.4f}", int(regulated)])
         state = "regulated" if regulated else f"not regulated, VAGC at its {rail_of(loop, vagc)}"
         print(f"{current * 1e9:8.2f} nA: settled {final * 1e3:7.2f} mV, settle {table[-1][2]} ms, "
               f"undershoot {table[-1][3]} dB, VAGC {vagc:.4f} V, {state}")

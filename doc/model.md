@@ -175,11 +175,11 @@ that has no settle time or undershoot is written as nan, and the record then exi
 The linearity and distortion records include the amplifier's DC gain, which the bench's distortion
 figure leaves out. At DC the output node gives gm0 dV(IN) + Go dV(TIA_OUT) + dI = 0, so IN falls by
 about dI/gm0 as light rises, and TIA_OUT follows the feedback voltage less that fall. At the settled
-gain gm0 (42.6 uS at tt) is only about 3.5 times the feedback conductance, so the fall is not small. The
-model's Zt at 50 nA and VAGC 0.618 V is 60.4 kOhm with it and 84.9 kOhm without it. The records solve
-the two node equations with the amplifier linear about its operating point at the ambient (model.py,
-static_output), and a test holds the slope of that solution to the transimpedance at zero frequency.
-thd_held_dbc repeats the bench's form with IN held still.
+gain gm0 (42.6 uS at tt) is only about 3.5 times the feedback conductance, so the fall is not small.
+The model's Zt at 50 nA and VAGC 0.618 V is 60.4 kOhm with it and 84.9 kOhm without it. The records
+solve the two node equations with the amplifier linear about its operating point at the ambient
+(model.py, static_output), and a test holds the slope of that solution to the transimpedance at zero
+frequency. thd_held_dbc repeats the bench's form with IN held still.
 
 ### Results at tt
 
