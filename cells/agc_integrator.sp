@@ -85,7 +85,7 @@ xup_diode1 up_low up_low VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=
 xup_pull2 up_gate up_src up_mid VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xup_pull1 up_mid up_low VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xup_diode up_gate up_gate top top sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xup_out VAGC up_gate top top sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; source on the top rail, so the current stops as VAGC reaches it; 2 um keeps up_gate high enough for the attack
+xup_out VAGC up_gate top top sg13_lv_pmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; source on the top rail, so the current stops as VAGC reaches it
 
 * DOWN PATH
 xdown_diode_p down_src down_src VDD VDD sg13_lv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; wide for headroom at slow_cold
@@ -96,17 +96,22 @@ xdown_out2 VAGC down_gate down_mid VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.1
 xdown_out1 down_mid down_low bottom VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * ATTACK PATH
-* IATK draws a copy of the peak detector's charge current, and the attack passes it on only while the
-* hold is above the trip near 1.6 VREF. It therefore flows for 30 to 40 us while an overload pulse
-* drives the hold past the clamp, and stops with the pulse. Tripping on the held value kept the attack
-* on for several periods after the pulses had come down, and a trip at 1.25 VREF let the copy pull
-* the top rail down during every overload pulse, so VAGC fell back towards it.
-xcmp_pk cmp_diode VPK cmp_tail cmp_tail sg13_lv_pmos w=16u l=4u ng=16 as=4.8p ad=4.8p ps=41.6u pd=41.6u    ; 16:1, n Ut ln 16 or about 94 mV above VREF
+* IATK draws a copy of the peak detector's charge current, and the attack passes it on while the
+* hold is above the trip near 1.25 VREF, just under the clamp. During an overload the clamp holds the
+* hold near 1.3 VREF while the charge path runs, so the attack flows through each overload pulse and
+* stops with it. Near the regulated level the copy is small, so the attack fades as the pulses come
+* down. Tripping on the held value alone kept the attack on for several periods after an overload.
+xcmp_pk cmp_diode VPK cmp_tail cmp_tail sg13_lv_pmos w=3u l=4u ng=3 as=0.9p ad=0.9p ps=7.8u pd=7.8u    ; 3:1, n Ut ln 3 or about 37 mV above VREF, under the clamp
 xcmp_ref attack_on VREF cmp_tail cmp_tail sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xcmp_diode cmp_diode cmp_diode VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xcmp_out attack_on cmp_diode VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xattack_steer up_gate attack_on IATK VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; steers the copy into the up path above the trip
+xattack_steer attack_gate attack_on IATK VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; steers the copy into VAGC above the trip
 xattack_dump VDD VREF IATK VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; VREF sits mid-swing of attack_on
+* The attack has its own mirror from VDD. Through the up path it drew twice its current from the top
+* rail, which has only 80 nA, so the rail fell to VAGC and the attack stopped a few us after it began.
+* Above the top rail xup_out conducts backwards and holds VAGC there.
+xattack_diode attack_gate attack_gate VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xattack_out VAGC attack_gate VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; 1:1, narrow so its leakage into VAGC stays near 30 pA at ff 70 C
 
 * INTEGRATOR AND PRESET
 xcint VAGC VSS cap_cmim w=219u l=219u    ; 72 pF, tau 3.8 ms with 19 nS, for the loop gain from pulse to pulse at ff, 0 C
@@ -118,4 +123,5 @@ xpreset_follow preset down_low VAGC VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.
 * WIRE LOADS
 xw1 VAGC VSS cparasitic c=30f
 xw2 VPK VSS cparasitic c=10f
+xw3 attack_gate VSS cparasitic c=5f
 .ends

@@ -1,9 +1,9 @@
 .subckt peak_detector VDD VSS POP PON VREF VPK POR IBK IATK
 * BIAS MIRROR
 xpb IBK IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u            ; reference diode, 100 nA
-xta ta IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 100 nA, signal pair
-xtb tb IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 100 nA, hold pair
-xtc tc IBK VDD VDD sg13_lv_pmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u            ; 50 nA, clamp pair
+xta ta IBK VDD VDD sg13_lv_pmos w=2u l=8u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u       ; 200 nA, signal pair, two units
+xtb tb IBK VDD VDD sg13_lv_pmos w=2u l=8u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u       ; 200 nA, hold pair, two units
+xtc tc IBK VDD VDD sg13_lv_pmos w=2u l=8u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u       ; 200 nA, clamp pair
 xtr nref IBK VDD VDD sg13_lv_pmos w=1u l=80u as=0.3p ad=0.3p ps=2.6u pd=2.6u          ; 10 nA for the bleed reference
 xtf tf IBK VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 100 nA, pulse gate of the re-acquisition
 
@@ -14,9 +14,12 @@ xf1 VSS VPK vpks vpks sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u    
 xf2 VSS VSS vzs vzs sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * DIFFERENCE PAIRS, ERROR = (POP - PON) - VPK
+* With 200 nA tails both pairs stay linear past the post amplifier's saturated swing of about 0.5 V.
+* At 100 nA the hold pair ran out of range near 0.2 V, below the attack trip, so a sample whose tails
+* favoured the hold pair balanced there during an overload and the loop never left it.
 xa1 nn POP sa1 ta sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; weak inversion, well on the tail
 xa2 np PON sa2 ta sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xra1 sa1 ta VSS rhigh w=0.5u l=600u b=0                                                 ; 2 MOhm degeneration, linear to about 200 mV
+xra1 sa1 ta VSS rhigh w=0.5u l=600u b=0                                                 ; 2 MOhm degeneration
 xra2 sa2 ta VSS rhigh w=0.5u l=600u b=0
 xb1 np vpks sb1 tb sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u              ; copy of the signal pair, so the balance is linear
 xb2 nn vzs sb2 tb sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -46,8 +49,8 @@ xpo1 po pc VDD VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u       
 xpo2 VPK pc po VDD sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * ATTACK COPY
-xqa IATK np qa VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u       ; follows xq, so IATK draws a quarter of the charge current
-xlima qa nref VSS VSS sg13_lv_nmos w=64u l=16u ng=64 as=19.2p ad=19.2p ps=130u pd=130u ; 64 units of the bleed reference, a loose limit of 80 nA
+xqa IATK np qa VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u       ; follows xq, and its own limit sets the attack current
+xlima qa nref VSS VSS sg13_lv_nmos w=32u l=16u ng=32 as=9.6p ad=9.6p ps=66u pd=66u     ; 32 units of the bleed reference, 40 nA
 
 * HOLD CAPACITOR, BLEED AND RESET
 xch VPK VSS cap_cmim w=81.6u l=81.6u                                                   ; 10 pF
@@ -74,36 +77,49 @@ xc2 cq2 VREF tc tc sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdc1 cq1 cq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmc1 cq2 cq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdc2 cq2 cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; conducts once VPK passes the clamp, matched to xcs
-xcs1 VPK cq2 cs VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; clamp sink, stacked like the reset
+* Four sink stacks on 200 nA sink about 400 nA at full drive, so even a sample whose 0.13 um mirror
+* is weak holds the hold against the 80 nA of the charge path. With one stack on 50 nA some samples
+* let an overload charge the hold to 0.47 V, and it was still near 0.3 V a period later.
+xcs1 VPK cq2 cs VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; clamp sinks, stacked like the reset
 xcs2 cs cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcs3 VPK cq2 cs3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcs4 cs3 cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcs5 VPK cq2 cs5 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcs6 cs5 cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcs7 VPK cq2 cs7 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcs8 cs7 cq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * RE-ACQUISITION AT EACH PULSE
 * After an overload the held peak stays at the clamp for several periods while the pulses have
 * already come down, and the integrator keeps cutting the gain. So each pulse first pulls the hold
-* down by about 40 mV, and the charge path then takes it back up to the pulse's own peak. The sink
-* opens once POP - PON passes about 0.45 VREF and closes when the copy current has run the timer node
-* tm down, 10 to 15 us later, so the charge taken is set by the timer capacitor and not by the pulse.
+* down, and the charge path then takes it back up to the pulse's own peak. The sink opens once
+* POP - PON passes about 0.45 VREF and closes when a fixed 40 nA has run the timer node tm down, about
+* 10 us later. Both the sink and the timer currents come from the bleed reference, so the charge
+* taken (about 40 mV) is set by matched long devices and not by the pulse. Copies of the gate
+* current in 0.13 um devices ran the timer for 45 us in one slow_cold sample and took only 17 mV a
+* pulse in another.
 * A sink left on for the whole pulse follows its drooping top and lifts the regulated peak by 0.4 to
 * 1.3 dB over corners.
 xg1 gq1 POP tf tf sg13_lv_pmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u             ; eight times wider, so the gate opens 70 mV above zero
 xg2 gq2 PON tf tf sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xgd1 gq1 gq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xgm gq2 gq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xgd2 gq2 gq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u      ; matched to the copy and the sink
-xgc tm gq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u       ; copy current runs the timer down
+xgm gq2 gq1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u              ; gq2 swings from rail to rail, a logic level for the switches
+xgc tm gq2 gs VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u           ; timer switch
+xgs gs nref VSS VSS sg13_lv_nmos w=32u l=16u ng=32 as=9.6p ad=9.6p ps=66u pd=66u     ; 32 units of the bleed reference, 40 nA runs the timer down
 xtu tm IBK VDD VDD sg13_lv_pmos w=1u l=80u as=0.3p ad=0.3p ps=2.6u pd=2.6u             ; 10 nA recharges the timer within 100 us
-xct tm VSS cap_cmim w=32u l=32u                                                        ; 1.5 pF, sets the charge taken a pulse
-xfs1 VPK tm fs1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xfs2 fs1 gq2 fs2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u     ; two in series under the timer switch, so the idle stack leaks like the reset
-xfs3 fs2 gq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xft1 VPK tm ft1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u      ; second stack, repeated rather than widened
-xft2 ft1 gq2 ft2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xft3 ft2 gq2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xct tm VSS cap_cmim w=18u l=18u                                                        ; 0.5 pF, about 10 us at 1.08 V
+xfs1 VPK tm fs1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u      ; timed switch on the hold
+xfs2 fs1 gq2 fs2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u     ; two gate switches in series, so the idle stack leaks like the reset
+xfs3 fs2 gq2 fs3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xfsr fs3 nref VSS VSS sg13_lv_nmos w=32u l=16u ng=32 as=9.6p ad=9.6p ps=66u pd=66u   ; 32 units of the bleed reference, 40 nA off the hold
 
 * WIRE LOADS
 xw1 VPK VSS cparasitic c=5f
 xw4 rs VSS cparasitic c=2f
 xw5 cs VSS cparasitic c=2f
+xw15 cs3 VSS cparasitic c=2f
+xw16 cs5 VSS cparasitic c=2f
+xw17 cs7 VSS cparasitic c=2f
 xw2 POP VSS cparasitic c=5f
 xw3 PON VSS cparasitic c=5f
 xw6 qa VSS cparasitic c=2f
@@ -112,6 +128,6 @@ xw8 gq2 VSS cparasitic c=3f
 xw9 tm VSS cparasitic c=5f
 xw10 fs1 VSS cparasitic c=2f
 xw11 fs2 VSS cparasitic c=2f
-xw12 ft1 VSS cparasitic c=2f
-xw13 ft2 VSS cparasitic c=2f
+xw12 fs3 VSS cparasitic c=2f
+xw14 gs VSS cparasitic c=2f
 .ends

@@ -227,6 +227,40 @@ reads its own saturated level, about 0.18 V, just above VREF, and the 40 mV sawt
 re-acquisition brings the held value's mean down to VREF, so the integrator stalls. Not fixed: the
 charge limit and the timer are back as they were, and the case is open (see below).
 
+**The attack pulled the top rail down to VAGC.** Tracing the attack during an overload pulse at
+slow_cold showed the top rail falling from 758 mV to VAGC within a few us of the trip, after which
+the attack moved VAGC by only 2 mV a pulse. The copy ran through the up path, which mirrors it from
+the top rail, and the rail's replica has only 80 nA, so the attack starved its own source. This is
+the cause behind the note above on a larger attack current. Fix: the attack has its own PMOS mirror
+from VDD into VAGC (xattack_diode, xattack_out), and xup_out holds VAGC at the top rail by
+conducting backwards. The slow_cold step then settled in 7.5 ms instead of 15.5 ms.
+
+**Copies of the gate current set the timer and the sink.** In sample 3 of the slow_cold mismatch
+run the timer node took the whole 50 us pulse to fall, and in another sample the sink took only
+17 mV a pulse off the hold. The timer copy and both sink stacks were 0.3 um by 0.13 um copies of
+the gate's diode, and in weak inversion their mismatch moves the current by a factor of two either
+way. Fix: the timer and the sink each draw 40 nA from 32 units of the bleed reference, through
+switches that the gate drives from rail to rail (its diode is gone, so gq2 is a comparator output).
+The timer capacitor is 0.5 pF, about 10 us at 1.08 V.
+
+**The hold pair ran out of range under the attack trip.** With the timer fixed, the same sample
+regulated the 400 nA pulses at 543 mV. With the post amplifier saturated at about 0.48 V, the hold
+pair, linear to about 0.2 V on its 100 nA tail, balanced the signal pair near 0.18 V, just above
+VREF and under the 1.6 VREF trip, so neither the attack nor the integrator acted. Fix: 200 nA tails
+on both pairs, which stay linear past the post amplifier's saturated swing.
+
+**A weak clamp kept the hold high after the overload.** Once the attack worked, samples 5 and 9 of
+the slow_cold mismatch run dipped 3.3 and 1.8 dB. The clamp's single sink stack on a 50 nA tail
+could not hold the hold against the 80 nA charge path, so an overload charged it to 0.47 V, it was
+still near 0.3 V a period later, the attack stayed on through whole pulses and VAGC moved up to
+68 mV a pulse. Fix: four sink stacks on a 200 nA tail, an attack trip at about 1.25 VREF under the
+clamp (3:1 instead of 16:1), and the attack copy limited at 40 nA. The hold now sits near 1.3 VREF
+during an overload, and the attack flows through each overload pulse and stops with it.
+
+With these four fixes the slow_cold mismatch run settles the step within 8.5 ms in every sample, with
+at most 0.06 dB of undershoot (`signoff sim signoff/griplight.toml channel --corner slow_cold
+--samples 10`).
+
 ## TIA core layout
 
 **One MIM for xcfil broke MIM.g.** The kit allows at most 5625 um2 of MIM in one device, and the
@@ -271,20 +305,10 @@ run when no code comes within 1 dB of 120 dBOhm, so a wrong state can no longer 
   sign of the transimpedance hold; the model's agreement at the top setting is still to be shown.
 - **POR on a slow supply ramp.** With a 10 ms ramp the POR falls about 2 ms after the references
   start, while VDD is still near 0.6 V, and at fast_hot on the 1 us ramp the delay is 0.8 ms.
-- **Settling with mismatch at slow_cold.** In the whole sign-off run, slow_cold samples 3 and 4
-  settle the step in 22.5 ms (limit 20 ms), so agc_settle_mismatch is missed. In sample 3 the post
-  amplifier saturates after the step (POP - PON near 0.48 V), and the hold pair reads its own
-  saturated level, about 0.18 V, just above VREF, so the re-acquisition's 40 mV sawtooth brings the
-  held mean to VREF and the integrator stalls. The output stays near 409 mV to the end of the run
-  (agc_ratio 8.1 dB), and the segment meets the settling band only there, at 22.5 ms. Sample 4
-  regulates at 172.6 mV, slowly. Two attempts on it
-  are recorded above (a doubled charge limit, a timer from the bleed reference), besides the earlier
-  ones on sample 4 (a 17 nS integrator, a four times wider attack copy, a trip at 1.25 VREF). A
-  detector whose range reaches well past the clamp, or an attack that also acts while the post
-  amplifier is saturated, is the next lever. Sample 4 is not traced further.
-- **Spread of the regulated peak with mismatch.** The sink, diode, copy and timer devices of the
-  re-acquisition are 0.3 um by 0.13 um and match poorly, so in some samples the hold re-acquires
-  under the pulse's peak. out_pk_mv reaches 195.3 mV at tt and 207.8 mV at slow_cold (limit 212 mV).
+- **Spread of the regulated peak with mismatch.** After the timed sink the charge path has the rest
+  of the pulse to re-acquire the peak, and it stops short of it by an amount that its current and
+  the pulse's droop set, so the regulated peak spreads with mismatch. out_pk_mv spans 156 to 188 mV
+  at tt and 167 to 199 mV at slow_cold over the ten samples (limit 212 mV).
 - **review_integrator at two crossings.** At ff_wcs VAGC was still slewing at the end of the
   bench's 35 ms clamp window with the 19 nS integrator, so the bench withheld its figures, and at
   ss_bcs the run stopped with "timestep too small" at the bias cell's gate_a at 1.0 ms. At ff_wcs
@@ -292,6 +316,7 @@ run when no code comes within 1 dB of 120 dBOhm, so a wrong state can no longer 
 - **Supply rejection of the drawn core.** The filtered load gate's wiring has 25 fF to VSS, which
   holds the supply rejection at 43.3 to 45.5 dB against 53 to 55 dB on the schematic. Shielding the
   gate's wiring with VDD would recover it.
-- **Droop at fast_hot.** The two idle re-acquisition stacks leak like two more reset stacks at ff,
-  70 C, and the hold droops 36 mV a period instead of 29 mV, which lifts the regulated peak. At
-  fast_hot amp_ratio_db is 1.85 dB, against 1.25 dB before the re-acquisition.
+- **Droop at fast_hot.** The idle stacks on the hold (the reset, four clamp stacks and the
+  re-acquisition stack) leak at ff, 70 C, and the hold droops 41 mV a period where the bleed alone
+  gives 16 mV. The regulated peak rises with it, to 142 mV at 400 nA against 128 mV before the
+  clamp had four stacks, and amp_ratio_db at fast_hot is 1.12 dB.
