@@ -27,7 +27,7 @@ export KLAYOUT_PATH
 .PHONY: channel test bench signoff layout layout-picture review review-step review-large-signal \
 	review-trim-switch review-postamp review-buffer review-trim-70c review-agc-mid review-loop \
 	review-integrator review-crossings review-channel-skew review-noise review-agc-point review-distortion \
-	review-linearity record-agc-transfer record-linearity record-distortion records records-plot
+	review-linearity record-agc-transfer record-linearity record-distortion records records-plot datasheet
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -38,7 +38,8 @@ $(SETUP): requirements.txt
 # The mismatch samples are left to the sign-off, where they take 16 min of CPU.
 channel: $(SETUP) $(GDS)
 	$(CHANNEL_SIM)
-	$(PYTHON) -m griplight.plots channel $(CHANNEL_RUN)/spec/channel/tt --out doc/channel_tt.png \
+	mkdir -p build/plots
+	$(PYTHON) -m griplight.plots channel $(CHANNEL_RUN)/spec/channel/tt --out build/plots/channel_tt.png \
 		--command "$(CHANNEL_SIM)"
 
 test: $(SETUP)
@@ -158,3 +159,17 @@ records: $(MODEL_DONE)
 records-plot: record-agc-transfer
 	$(PYTHON) -m griplight.plots agc_transfer tt=$(RECORDS)/agc_transfer.csv --out doc/agc_transfer.png \
 		--command "$(MODEL_SIM); python3 -m griplight.records agc_transfer $(MODEL_TABLES)"
+
+# DATASHEET
+# The plots and the results table come from the whole sign-off run in build/signoff/griplight, so
+# `make signoff` runs first; RUN names that run on every plot and in the table.
+SIGNOFF_RUN := build/signoff/griplight
+RUN ?= signoff run signoff/griplight.toml
+MODEL_RUNS := $(foreach corner,tt slow_cold fast_hot,$(corner)=$(SIGNOFF_RUN)/spec/model/$(corner))
+
+datasheet: $(SETUP) records-plot
+	test -f $(SIGNOFF_RUN)/spec/values.csv || { echo "datasheet: no sign-off run in $(SIGNOFF_RUN)" >&2; exit 1; }
+	$(PYTHON) -m griplight.plots channel $(SIGNOFF_RUN)/spec/channel/tt --out doc/channel_tt.png --command "$(RUN)"
+	$(PYTHON) -m griplight.plots zt $(MODEL_RUNS) --out doc/zt.png --command "$(RUN)"
+	$(PYTHON) -m griplight.plots noise $(MODEL_RUNS) --out doc/noise.png --command "$(RUN)"
+	$(PYTHON) -m griplight.datasheet $(SIGNOFF_RUN) "$(RUN)"

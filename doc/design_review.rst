@@ -126,20 +126,22 @@ The figures come from the whole sign-off run named under the table unless a row 
        clamp after the overload and only bled, so the integrator and the attack path went on
        cutting the gain.
      - Thin margin on agc_settle at slow_cold; lost pulses after every large step.
-     - At each pulse a timed sink takes about 40 mV off the hold and the charge path re-acquires
-       the pulse's own peak. The attack is a copy of the hold's charge current, passed on only
-       while an overload pulse drives the hold above about 1.6 VREF. Integrator 19 nS. Charge
-       limit 160 nA, above any sink.
+     - At each pulse a sink of 40 nA, timed to about 10 us, takes about 40 mV off the hold and the
+       charge path re-acquires the pulse's own peak. The attack is a copy of the hold's charge
+       current (at most 40 nA), mirrored from VDD into VAGC while the hold is above about
+       1.25 VREF, which it passes during an overload pulse as the clamp holds it near 1.3 VREF.
+       Integrator 19 nS, charge limit 80 nA. For mismatch at slow_cold the detector's pairs run on
+       200 nA, so they stay linear past the post amplifier's saturated swing, the timer and sink
+       draw on the bleed reference through switches at logic level, and the clamp has four sink
+       stacks on 200 nA (design failure notes, AGC loop).
      - Project rows agc_undershoot, agc_undershoot_mismatch and agc_settle_mismatch (slow_cold,
        ten samples); agc_mid at the three corners; ``make review-step`` and ``make review-agc-mid``.
-       undershoot_db is under 0.001 dB at tt, slow_cold and fast_hot, and at most 0.45 dB in
-       the ten slow_cold samples, so agc_undershoot and agc_undershoot_mismatch are met. The step
-       settles in 12.5 (tt), 13.5 (slow_cold) and 14.5 ms (fast_hot), and agc_mid in 11.5, 14.5
-       and 15.5 ms. Two slow_cold samples settle the step in 22.5 ms, so agc_settle_mismatch is
-       missed and stands in the pending list after three recorded attempts. In one of them (sample
-       3) the loop never regulates: the output stays near 409 mV to the end of the run (design
-       failure notes, Open). ``make review-step`` settled in 13.5 ms at slow_cold (0.02 dB dip) and 14.5 ms
-       at ff, 70 C, 1.08 V.
+       In ``signoff sim signoff/griplight.toml channel --corner slow_cold --samples 10`` on
+       the circuits of commit c56e686 every sample settles the step within 8.5 ms, with at most 0.06 dB of
+       undershoot, and the nominal corners settle it in 6.5 (tt), 8.5 (slow_cold) and 8.5 ms
+       (fast_hot) with no dip. agc_mid settles in 8.5, 11.5 and 12.5 ms, and at ff, 0 C, 1.08 V in
+       6.5 ms. ``make review-step`` settled in 7.5 ms at slow_cold and 8.5 ms at ff, 70 C, 1.08 V.
+       The whole sign-off run of this landing holds the same rows (README).
    * - R12
      - in_pa_rthz was 0.436 to 0.465 pA/rtHz against the plan's 0.2. The three largest shares of
        the output noise power at tt were the bias cell's rhigh-multiplier PMOS pair xpa1 and xpa2
@@ -202,12 +204,15 @@ startup, tia_ac, tia_loop, the three loop benches, review_postamp_dc, review_buf
 review_integrator there, and ``make review-channel-skew`` runs the channel bench at ss_bcs and
 ff_wcs with the ten mismatch samples that signoff adds for the mismatch rows.
 
-Every row held at every crossing where its bench ran. Two review_integrator runs gave no figures:
-at ff_wcs the bench found VAGC still slewing at the end of its 35 ms clamp window (the 19 nS
-integrator is slowest there), and at ss_bcs the run stopped with "timestep too small" at the bias
-cell's gate_a at 1.0 ms. Both are listed as open in the design failure notes. The figures below
-are from one ``signoff sim review/review.toml BENCH --corner C`` run of each pair, on the commit
-that adds this section.
+Every row held at every crossing where its bench ran. After the peak detector and the attack path
+were reworked for mismatch (R11), the peak detector's two loop benches, review_integrator, the
+channel at the two passive skews, ``make review-step`` and ``make review-agc-mid`` ran again on the
+circuits of commit c56e686; the other figures are from the earlier run of the same benches, whose
+blocks did not change. Two runs gave no figures. At ff_wcs review_integrator found VAGC still
+slewing at the end of its 35 ms clamp window (the 19 nS integrator is slowest there), and
+track_loop's 10 nA case was still creeping by 3.7 % of its 1.8 mV step over the last 20 us of its
+window, with no overshoot. Both are listed as open in the design failure notes. Each figure below
+comes from one ``signoff sim review/review.toml BENCH --corner C`` run.
 
 .. list-table::
    :header-rows: 1
@@ -248,10 +253,10 @@ that adds this section.
      - 86.3 to 91.5
      - 88.7 to 93.3
    * - bottom_loop, track_loop, clamp_loop overshoot_pct
-     - 0.08, 0.005, 0.13
-     - 0.18, 0, 0
-     - 0.04, 0.02, 0
-     - 0.12, 0.15, 0.007
+     - 0.08, 0.02, 0.01
+     - 0.18, 0.36, 0.02
+     - 0.04, 0, 0.03
+     - 0.12, no figure (VPK still moving), 0
    * - review_postamp_dc pa_gain_db, compression at 37.5 mV
      - 12.01, -0.11 dB
      - 11.80, -0.05 dB
@@ -269,19 +274,18 @@ that adds this section.
      - 0.9974, 0.601 V
    * - review_integrator VAGC bottom and top, MT at the top
      - 0.462 and 0.760 V, 56.4 kOhm
-     - 0.250 and 0.606 V, 67.6 kOhm
-     - no figure (timestep too small)
+     - 0.251 and 0.607 V, 67.2 kOhm
+     - 0.483 and 0.792 V, 55.6 kOhm
      - no figure (VAGC still slewing)
    * - channel (nominal) out_pk_mv, amp_ratio_db, settle_ms, undershoot_db
      - see the sign-off run
      - 
-     - 176.7, 0.89, 2.5 and 11.5, 0.09
-     - 159.1, 2.82, 1.5 and 15.5, 0.00
+     - 172.6, 0.70, 2.5 and 6.5, 0.53
+     - 123.9, 1.51, 13.5 and 13.5, 0.02
    * - step settle_ms, undershoot_db
-     - 13.5, 0.02
-     - 14.5, 0.05
+     - 7.5, 0.00
+     - 8.5, 0.01
      - 
      - 
 
-``make review-agc-mid`` (ff, 0 C, 1.08 V) settled in 3.5 and 9.5 ms with no alternation (undershoot_db 0.53). At ff_wcs
-the channel's agc_ratio of 2.82 dB is the nearest any crossing came to a limit.
+``make review-agc-mid`` (ff, 0 C, 1.08 V) settled in 1.5 and 6.5 ms with no alternation (undershoot_db 0.27).

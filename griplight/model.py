@@ -395,6 +395,15 @@ def static_output(core, vagc, current, ambient=AMBIENT_CURRENT, tolerance=1e-9, 
     raise FitError(f"no DC solution at {current * 1e9:.1f} nA and VAGC {vagc:.3f} V")
 
 
+
+def closed_loop_distortion(core, vagc, mean=250e-9, amplitude=200e-9, ambient=AMBIENT_CURRENT):
+    """THD of TIA_OUT in dBc for a sine of light, with IN moving as the amplifier's finite gain lets it."""
+    spectrum = sine_harmonics(lambda current: static_output(core, vagc, current, ambient)[0], mean, amplitude)
+    power = np.sum(spectrum[1:] ** 2)
+    if power == 0:
+        return -np.inf
+    return float(10 * np.log10(power / spectrum[0] ** 2))
+
 # AGC LOOP
 # One period of the loop, from the start of one pulse to the next: the timed sink takes its charge
 # off the hold, the charge path drives the hold towards the pulse's peak at its own limit, the bleed

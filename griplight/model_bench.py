@@ -382,7 +382,8 @@ def main():
 
         settled, first_settle, step_settle, dip = agc_map(directory, channel.loop())
         settled_vagc = settled[THD_CURRENT][1]
-        thd = model.harmonic_distortion(feedback, settled_vagc)
+        thd = model.closed_loop_distortion(core_at(fits, feedback, settled_vagc, ends), settled_vagc)
+        thd_held = model.harmonic_distortion(feedback, settled_vagc)
     except (SimulationError, FitError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -432,6 +433,7 @@ def main():
         ("bw_transistor_khz", corners[0] / 1e3),
         ("thd_dbc", thd),
         ("thd_vagc_v", settled_vagc),
+        ("thd_in_held_dbc", thd_held),
         ("noise_pa_rthz", noise_model),
         ("noise_transistor_pa_rthz", noise_transistor),
         ("noise_error_db", noise_error),

@@ -309,10 +309,12 @@ run when no code comes within 1 dB of 120 dBOhm, so a wrong state can no longer 
   of the pulse to re-acquire the peak, and it stops short of it by an amount that its current and
   the pulse's droop set, so the regulated peak spreads with mismatch. out_pk_mv spans 156 to 188 mV
   at tt and 167 to 199 mV at slow_cold over the ten samples (limit 212 mV).
-- **review_integrator at two crossings.** At ff_wcs VAGC was still slewing at the end of the
-  bench's 35 ms clamp window with the 19 nS integrator, so the bench withheld its figures, and at
-  ss_bcs the run stopped with "timestep too small" at the bias cell's gate_a at 1.0 ms. At ff_wcs
-  the channel's agc_ratio is 2.82 dB, under the 3 dB limit by the least margin of any crossing.
+- **Two benches at ff_wcs.** review_integrator found VAGC still slewing at the end of its 35 ms
+  clamp window with the 19 nS integrator, so it withheld its figures. track_loop's 10 nA case was
+  still creeping by 3.7 % of its 1.8 mV step over the last 20 us of its window, with no overshoot,
+  after the detector's pairs went to 200 nA. At ss_bcs review_integrator now runs (it had stopped
+  with "timestep too small" at the bias cell's gate_a). The channel at ff_wcs regulates, with an
+  agc_ratio of 1.51 dB.
 - **Supply rejection of the drawn core.** The filtered load gate's wiring has 25 fF to VSS, which
   holds the supply rejection at 43.3 to 45.5 dB against 53 to 55 dB on the schematic. Shielding the
   gate's wiring with VDD would recover it.

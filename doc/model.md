@@ -72,10 +72,13 @@ give nothing there, because both of their ends are at AC ground.
 ## Distortion
 
 Light draws 0 to 400 nA from IN on top of 50 nA of ambient, so the stimulus is a sine of 200 nA
-amplitude on 250 nA. The loop holds IN still, so the feedback voltage is the inverse of the static
-I-V of Rf || MT at that current, and its harmonics 2 to 10 over one period give thd_dbc. The VAGC
-used is the one that the model's own AGC map settles to for 400 nA pulses (thd_vagc_v). The
-amplifier's finite gain, which moves IN by a few mV, is left out.
+amplitude on 250 nA. The model solves the two node equations at DC for each point of one period
+(model.py, static_output): the feedback's static I-V of Rf || MT, and the amplifier linear about its
+operating point at the ambient, so IN falls by about dI/gm0 as light rises. Harmonics 2 to 10 of
+TIA_OUT over that period give thd_dbc. The VAGC used is the one that the model's own AGC map
+settles to for 400 nA pulses (thd_vagc_v). thd_in_held_dbc gives the same with IN held still, which
+overstates the distortion by 5 to 8 dB because gm0 at that gain is only a few times the feedback's
+conductance.
 
 ## AGC loop
 
