@@ -266,9 +266,12 @@ class Channel:
     post_gain: float
 
     def amplitude(self, vagc, current):
-        """Pulse amplitude at POP - PON for a pulse current on top of the ambient."""
-        return self.post_gain * (self.feedback.voltage(vagc, model.AMBIENT_CURRENT + current)
-                                 - self.feedback.voltage(vagc, model.AMBIENT_CURRENT))
+        """Pulse amplitude at POP - PON for a pulse current on top of the ambient, with IN moving as
+        the amplifier's finite gain lets it. With IN held still the map's pulse at 1 uA came out
+        twice the transistors' and VAGC ran to its top."""
+        core = core_at(self.fits, self.feedback, vagc, self.ends)
+        rest = model.static_output(core, vagc, model.AMBIENT_CURRENT)[0]
+        return self.post_gain * (model.static_output(core, vagc, model.AMBIENT_CURRENT + current)[0] - rest)
 
     def loop(self):
         return model.Loop(self.detector, self.integrator, self.amplitude)
