@@ -184,8 +184,9 @@ The figures come from the whole sign-off run named under the table unless a row 
        is a degenerated diode with one pole, so neither needs a bench. The fixes of R11 and R12
        add no local loop and no self-biased branch.
      - Project rows bottom_loop_stability, track_loop_stability and clamp_loop_stability at the
-       three corners and the four crossings. Worst overshoot 0.18 % (bottom_loop, fast_hot), 0.01 % (track_loop) and 0.13 %
-       (clamp_loop, slow_cold); at the crossings 0.18, 0.15 and 0.13 %. With a 24 fF compensation
+       three corners and the four crossings. Worst overshoot 0.19 % (bottom_loop, fast_hot), 0.89 %
+       (track_loop, fast_hot) and 0.02 % (clamp_loop, fast_hot) in the sign-off run of the README;
+       at the crossings 0.18, 0.36 and 0.03 %, with no track_loop figure at ff_wcs (Crossings). With a 24 fF compensation
        capacitor in place of 1 pF (a throw-away copy, not committed) bottom_loop read 14 to 16 %,
        and with a 0.1 pF hold track_loop failed to settle and clamp_loop read 256 %, so the benches
        see a weak loop.

@@ -126,12 +126,13 @@ def table(run, rows, values):
     return "\n".join(lines)
 
 
-def write(run, title, datasheet=DATASHEET):
+def write(run, title, datasheet=DATASHEET, commit=None):
     text = datasheet.read_text()
     if BEGIN not in text or END not in text:
         raise ValueError(f"{datasheet}: the results table's markers are missing")
     body = table(run, read_rows(), read_values(run))
-    note = (f"Figures of `{title}` on commit {git_commit()}. Each cell is the worst value at that corner, "
+    commit = commit or git_commit()
+    note = (f"Figures of `{title}` on commit {commit}. Each cell is the worst value at that corner, "
             "and the mismatch column the worst of the fixed-seed samples.")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
@@ -142,9 +143,15 @@ def main(arguments):
     if len(arguments) != 2:
         print("usage: python3 -m griplight.datasheet RUN_FOLDER 'RUN TITLE'", file=sys.stderr)
         return 2
+    # The commit is read once, before either document changes the tree.
+    try:
+        commit = git_commit()
+    except ValueError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
     for document in (DATASHEET, README):
         try:
-            write(arguments[0], arguments[1], document)
+            write(arguments[0], arguments[1], document, commit)
         except (ValueError, OSError, tomllib.TOMLDecodeError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
             return 1

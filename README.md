@@ -67,9 +67,54 @@ estimated wire loads. signoff's own table labels every row of this configuration
 netlist column says what was simulated, read from each bench's deck and cells.
 
 <!-- results table: written by python3 -m griplight.datasheet -->
+Figures of `signoff run signoff/griplight.toml` on commit 8c7057e. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Mismatch, worst sample | Netlist |
+|---|---|---|---|---|---|---|---|
+| zt_max | 117 to 123 | dBohm | 120.2 | 120.4 | 118.9 |  | extracted core |
+| gain_range | at least 20 | dB | 30.56 | 32.82 | 27.03 |  | extracted core |
+| bandwidth | at least 40 | kHz | 59.53 | 52.54 | 75.03 |  | extracted core |
+| phase_margin | at least 45 | deg | 86.76 | 87.09 | 87.41 |  | extracted core |
+| input_noise | at most 1 | pA/rtHz | 0.1572 | 0.1458 | 0.1935 |  | extracted core |
+| function_typical | 106 to 212 | mV | 164.4 |  |  |  | extracted core |
+| function | 106 to 212 | mV | 164.4 | 176.9 | 142 |  | extracted core |
+| function_mismatch | 106 to 212 | mV |  |  |  | 187.9 (tt sample 9) | extracted core |
+| agc_ratio | -3 to 3 | dB | 0.4627 | 0.7645 | 1.116 |  | extracted core |
+| agc_ratio_mismatch | -3 to 3 | dB |  |  |  | 1.653 (tt sample 9) | extracted core |
+| agc_settle | at most 20 | ms | 6.5 | 8.5 | 8.5 |  | extracted core |
+| power | at most 12 | uW | 7.407 |  |  |  | extracted core |
+| startup | at least 10 | nA | 97.45 | 65.95 | 125.3 |  | schematic |
+| model_agreement | at most 1 | dB | 0.3535 | 0.4846 | 0.2192 |  | model, fitted to the extracted core |
+| distortion (stretch) | at most -40 | dBc | -25.76 | -23.85 | -26.87 |  | model, fitted to the extracted core |
+| supply_rejection (stretch) | at least 40 | dB | 43.81 | 43.35 | 45.16 |  | extracted core |
+| agc_mid_settle | at most 20 | ms | 8.5 | 11.5 | 12.5 |  | extracted core |
+| agc_undershoot | at most 3 | dB | 9.194e-05 | 8.84e-05 | 0.0002297 |  | extracted core |
+| agc_undershoot_mismatch | at most 3 | dB |  |  |  | 0.05952 (slow_cold sample 9) | extracted core |
+| agc_settle_mismatch | at most 20 | ms |  |  |  | 8.5 (slow_cold sample 4) | extracted core |
+| startup_time | at most 10 | us | 1.456 | 5.374 | 0.8443 |  | schematic |
+| bottom_loop_stability | at most 23 | % | 0.1655 | 0.07597 | 0.1859 |  | extracted core |
+| track_loop_stability | at most 23 | % | 0.005242 | 0.01983 | 0.8949 |  | schematic |
+| clamp_loop_stability | at most 23 | % | 0.01143 | 0.01147 | 0.02481 |  | schematic |
+| model_bandwidth | at least 40 | kHz | 59.42 | 52.5 | 74.51 |  | model, fitted to the extracted core |
 <!-- end of results table -->
 
-RUN_NOTES
+The run ended SIGNOFF PASS. The stretch row distortion is printed as missed (-25.8, -23.9 and
+-26.9 dBc from the model, against at most -40 dBc) and gates nothing; signoff/pending gives its
+reason. All three planted faults of the channel were caught in the same run:
+
+| Fault | Caught by |
+|---|---|
+| cf_25p, Cf of 25 pF in the schematic and the drawn MIM | bandwidth, 5.24 kHz at slow_cold |
+| cf_25p_model, the same patch | model_bandwidth, 5.22 kHz at slow_cold |
+| startup_off, the start-up device's gate on VSS | startup_time, 243.7 us at slow_cold |
+
+`signoff run signoff/tia_core.toml` in the same CI run ended SIGNOFF PASS: zero DRC errors, an LVS
+match, extraction, the row core_zt_max on the core alone, and the planted gap in MT's gate strap
+caught by LVS. The drawn core is 18807 um2. `.ci/run` on a clean clone of commit 8c7057e took
+21 min 45 s of wall time on 8 cores, with an empty HOME.
+
+The model's agreement, its noise against .noise, its distortion and its long records are in the
+datasheet and in doc/model.md.
 
 ## Running it
 

@@ -36,4 +36,134 @@ passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 ## Results
 
 <!-- results table: written by python3 -m griplight.datasheet -->
+Figures of `signoff run signoff/griplight.toml` on commit 8c7057e. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Mismatch, worst sample | Netlist |
+|---|---|---|---|---|---|---|---|
+| zt_max | 117 to 123 | dBohm | 120.2 | 120.4 | 118.9 |  | extracted core |
+| gain_range | at least 20 | dB | 30.56 | 32.82 | 27.03 |  | extracted core |
+| bandwidth | at least 40 | kHz | 59.53 | 52.54 | 75.03 |  | extracted core |
+| phase_margin | at least 45 | deg | 86.76 | 87.09 | 87.41 |  | extracted core |
+| input_noise | at most 1 | pA/rtHz | 0.1572 | 0.1458 | 0.1935 |  | extracted core |
+| function_typical | 106 to 212 | mV | 164.4 |  |  |  | extracted core |
+| function | 106 to 212 | mV | 164.4 | 176.9 | 142 |  | extracted core |
+| function_mismatch | 106 to 212 | mV |  |  |  | 187.9 (tt sample 9) | extracted core |
+| agc_ratio | -3 to 3 | dB | 0.4627 | 0.7645 | 1.116 |  | extracted core |
+| agc_ratio_mismatch | -3 to 3 | dB |  |  |  | 1.653 (tt sample 9) | extracted core |
+| agc_settle | at most 20 | ms | 6.5 | 8.5 | 8.5 |  | extracted core |
+| power | at most 12 | uW | 7.407 |  |  |  | extracted core |
+| startup | at least 10 | nA | 97.45 | 65.95 | 125.3 |  | schematic |
+| model_agreement | at most 1 | dB | 0.3535 | 0.4846 | 0.2192 |  | model, fitted to the extracted core |
+| distortion (stretch) | at most -40 | dBc | -25.76 | -23.85 | -26.87 |  | model, fitted to the extracted core |
+| supply_rejection (stretch) | at least 40 | dB | 43.81 | 43.35 | 45.16 |  | extracted core |
+| agc_mid_settle | at most 20 | ms | 8.5 | 11.5 | 12.5 |  | extracted core |
+| agc_undershoot | at most 3 | dB | 9.194e-05 | 8.84e-05 | 0.0002297 |  | extracted core |
+| agc_undershoot_mismatch | at most 3 | dB |  |  |  | 0.05952 (slow_cold sample 9) | extracted core |
+| agc_settle_mismatch | at most 20 | ms |  |  |  | 8.5 (slow_cold sample 4) | extracted core |
+| startup_time | at most 10 | us | 1.456 | 5.374 | 0.8443 |  | schematic |
+| bottom_loop_stability | at most 23 | % | 0.1655 | 0.07597 | 0.1859 |  | extracted core |
+| track_loop_stability | at most 23 | % | 0.005242 | 0.01983 | 0.8949 |  | schematic |
+| clamp_loop_stability | at most 23 | % | 0.01143 | 0.01147 | 0.02481 |  | schematic |
+| model_bandwidth | at least 40 | kHz | 59.42 | 52.5 | 74.51 |  | model, fitted to the extracted core |
 <!-- end of results table -->
+
+The run ended SIGNOFF PASS, and `signoff run signoff/tia_core.toml` in the same CI run ended SIGNOFF
+PASS on the drawn core's DRC, LVS, extraction and its own row. The stretch row distortion is missed
+and gates nothing (Known limits). Supply rejection, the other stretch row, is met. The three planted
+faults of the channel (Cf of 25 pF, caught by bandwidth and by model_bandwidth, and the start-up
+device's gate on VSS, caught by startup_time) were caught in the same run.
+
+## Curves
+
+Every plot names the run that made it under its axes, with the commit and the netlist of each
+cell. `make datasheet` draws them all from the run of `make signoff`, and `make records-plot` draws
+the AGC transfer from the model's long record.
+
+### Transimpedance
+
+![Zt against frequency at five AGC settings and three corners, transistors and model](zt.png)
+
+Zt is the TIA's transimpedance from IN to TIA_OUT with the 10 pF photodiode, at the five AGC
+settings of the loop bench (the ends of VAGC and three levels in equal steps of Zt between them).
+At maximum gain it is 120.2, 120.4 and 118.9 dBOhm at 1 kHz at tt, slow_cold and fast_hot, with a
+-3 dB bandwidth of 59.5, 52.5 and 75.0 kHz. The gain range is 27.0 to 32.8 dB, and the loop's phase
+margin stays at 86.8 degrees or more at every setting. The model (dashed) is within 0.49 dB of the
+transistors over each setting's band, worst at the top of VAGC.
+
+### Channel transient
+
+![The 60-pulse channel run at tt: OUTP - OUTN, VPK and VAGC](channel_tt.png)
+
+The channel runs from power-up through 30 pulses of 40 nA and then 30 of 400 nA. The power-on
+reset holds the hold and VAGC for about 2 ms, and the 40 nA pulses are held near 156 mV with VAGC
+close to its bottom. At the step the first four 400 nA pulses overload the post amplifier. The clamp
+holds VPK near 1.3 VREF while the attack moves VAGC up in one step each pulse, and the output is
+back in its settling band 6.5 ms after the step, with no dip under its settled level. The settled
+amplitude at 400 nA is 164.4 mV, 0.46 dB above that at 40 nA, and the channel draws 7.41 uW.
+
+### Input noise
+
+![Input-referred current noise at maximum gain, transistors and model](noise.png)
+
+The input-referred noise at maximum gain is 0.157, 0.146 and 0.194 pA/rtHz at 10 kHz at tt,
+slow_cold and fast_hot, against a limit of 1 pA/rtHz. Near 10 kHz Rf's unit bars give most of it
+(63 % at tt on the schematic, from `make review-noise`). Flicker noise rises below that, and M1's
+voltage noise across the input capacitance rises above it. The model follows the .noise sweep
+within 1.2 dB from 10 Hz to 1 MHz.
+
+### AGC transfer
+
+![Settled amplitude and settle time against pulse current, from the model](agc_transfer.png)
+
+The model's loop map runs 30 pulses from power-up at each of 21 pulse currents (`make records`, on
+commit 8c7057e at tt). The loop regulates from 39.8 nA to 1 uA, holding the settled amplitude at
+POP - PON between 156.1 and 159.6 mV (0.19 dB), and settles within 13.5 ms. Below 39.8 nA VAGC
+stays at its bottom and the amplitude falls with the light. The transistor channel at 1 uA settles
+in 10.5 ms at 166.7 mV (`make review-agc-point PEAK_CURRENT=1u`).
+
+### Drawn core
+
+![tia_core as drawn by layout/tia_core.py](tia_core_layout.png)
+
+tia_core is drawn by layout/tia_core.py from the kit's PCells and covers 18807 um2. M1 and its
+cascode sit inside a substrate guard ring. The PMOS load is 25 unit fingers of 1 um by 4 um in
+two rows, with the reference diode in the middle of the first row, the cascode feed at its end and
+dummies at both ends of each row. Rf is 32 unit bars of
+0.5 um by 14.8 um side by side, each trim switch beside its segment. MT sits beside Rf and Cf is
+one MIM. `signoff run signoff/tia_core.toml` holds its DRC, LVS and extraction.
+
+## Model
+
+The channel's Python model (griplight/model.py, described in the channel model notes) is fitted at
+each corner to block simulations made in the same sign-off run, and compared with a transistor .ac
+of tia_core that the fit does not use. Its worst Zt error over each setting's band is below.
+
+| Setting | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1, maximum gain | 0.02 dB | 0.01 dB | 0.07 dB |
+| 2 | 0.10 dB | 0.08 dB | 0.21 dB |
+| 3 | 0.09 dB | 0.06 dB | 0.15 dB |
+| 4 | 0.07 dB | 0.07 dB | 0.05 dB |
+| 5, minimum gain | 0.35 dB | 0.48 dB | 0.22 dB |
+
+- The model's bandwidth at maximum gain is 59.4, 52.5 and 74.5 kHz, against 59.4, 52.5 and 74.9 kHz
+  on transistors.
+- Its input noise at 10 kHz is 0.158, 0.147 and 0.192 pA/rtHz, against 0.157, 0.146 and
+  0.194 pA/rtHz from .noise.
+- Its harmonic distortion at 400 nA peak (light from 0 to 400 nA on the 50 nA ambient) is -25.8,
+  -23.9 and -26.9 dBc at the VAGC its loop map settles to for 400 nA pulses. A transistor run at
+  tt gives -26.7 dBc at the same VAGC.
+- The planted Cf of 25 pF in place of 2.5 pF, in the schematic and the drawn MIM, takes the
+  model's bandwidth to 5.2 kHz at slow_cold and the transistors' to 5.2 kHz.
+
+## Known limits
+
+- The harmonic distortion misses the specification's stretch limit of -40 dBc by 13 to 16 dB. At
+  the gain that 400 nA pulses settle to, MT carries most of the feedback current and swings about
+  37 mV, more than the thermal voltage, so its second harmonic dominates.
+- The supply rejection at 1 kHz is 43.3 dB at slow_cold on the drawn core (stretch limit 40 dB),
+  against 53 to 55 dB on the schematic, because the wiring of the load's filtered gate couples to
+  VSS.
+- The settled amplitude at 400 nA spreads with mismatch, from 156 to 188 mV over ten samples at tt.
+- At ff, 70 C and 1.32 V with wcs passives the channel settles in 13.5 ms after power-up, the
+  longest of any run of the channel bench.

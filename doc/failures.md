@@ -296,6 +296,17 @@ off (the planted fault then crashed instead of failing its row). Fix: gmin=1e-13
 options of both configurations, trtol=1 in the pulse runs only, and the trim search now fails the
 run when no code comes within 1 dB of 120 dBOhm, so a wrong state can no longer pass unseen.
 
+## Model
+
+**The loop map held IN still.** The map first took the pulse at POP - PON from the feedback's own
+I-V, as if the amplifier held IN fixed. At the gain that 400 nA settles to, M1's gm is only about
+3.5 times the feedback's conductance, so IN falls by several mV with the pulse. The map then
+settled 400 nA pulses at 0.618 V of VAGC against about 0.59 V on transistors, ran out of VAGC at
+1 uA where the transistor channel regulates at 0.649 V, and the distortion figure read 7.8 dB
+worse than a transistor run at the same VAGC. Fix: the map and the distortion figure take TIA_OUT
+from the DC solution of both node equations (static_output). At 1 uA the map now regulates at
+0.670 V, and its distortion at 400 nA peak is within 0.9 dB of the transistors.
+
 ## Open
 
 - **Top of VAGC lower in MT resistance than planned.** The replica of IN in agc_integrator is fed

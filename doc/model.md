@@ -85,8 +85,9 @@ conductance.
 The map steps the hold voltage and VAGC through one period of 1 ms at a time, from the start of one
 pulse to the next. This is the project's own construction from the block currents.
 
-- The pulse at POP - PON is the post amplifier's mid-band gain (at 10 kHz) times the step of the
-  feedback voltage from 50 nA to 50 nA plus the pulse current.
+- The pulse at POP - PON is the post amplifier's mid-band gain (at 10 kHz) times the step of
+  TIA_OUT from 50 nA to 50 nA plus the pulse current, from the DC solution of the two node
+  equations at that VAGC (static_output), so IN falls with the pulse as it does on transistors.
 - During the 50 us pulse the hold moves by (I_charge + I_idle(VPK) - I_sink)/C_hold in 0.5 us
   steps. I_charge is the lower of the charge against the error and the charge limit at that VPK.
   I_idle is the bleed and clamp. I_sink is the timed sink, taken as a constant current whose
@@ -127,30 +128,30 @@ folder.
 
 ## Results
 
-From `signoff sim signoff/griplight.toml model --corner C` on commit 3aa6c57 (extracted tia_core,
-schematic of the other blocks). The post amplifier's mid-band gain of the map is 3.95, 3.99 and 3.82.
+From the model bench in `signoff run signoff/griplight.toml` on commit 8c7057e (extracted tia_core,
+schematic of the other blocks), the run of the README's table.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| zt_error_db (worst setting) | 0.353 (5) | 0.484 (5) | 0.215 (5) |
-| bw_khz, model / transistor | 59.42 / 59.43 | 52.50 / 52.47 | 74.49 / 74.88 |
+| zt_error_db (worst setting) | 0.353 (5) | 0.485 (5) | 0.219 (5) |
+| bw_khz, model / transistor | 59.42 / 59.43 | 52.50 / 52.47 | 74.51 / 74.90 |
 | zt_max_dbohm, model | 120.22 | 120.42 | 119.00 |
-| thd_dbc (thd_vagc_v) | -26.5 (0.618 V) | -24.6 (0.693 V) | -27.6 (0.541 V) |
-| input noise at 10 kHz, model / transistor (pA/rtHz) | 0.158 / 0.157 | 0.147 / 0.146 | 0.192 / 0.193 |
+| thd_dbc (thd_vagc_v) | -25.8 (0.591 V) | -23.9 (0.666 V) | -26.9 (0.515 V) |
+| thd_in_held_dbc | -21.4 | -17.8 | -23.7 |
+| input noise at 10 kHz, model / transistor (pA/rtHz) | 0.158 / 0.157 | 0.147 / 0.146 | 0.192 / 0.194 |
 | noise_error_db, 10 Hz to 1 MHz | 1.02 | 0.78 | 1.18 |
-| mt_fit_error_pct | 3.9 | 3.9 | 4.1 |
-| post_40na_mv / post_400na_mv | 164.2 / 159.9 | 173.2 / 171.7 | 140.0 / 161.3 |
-| agc_settle_ms, power-up / step | 0.5 / 16.5 | 0.5 / 20.5 | 0.5 / 18.5 |
-| agc_undershoot_db | 0.000 | 0.003 | 0.007 |
+| mt_fit_error_pct | 3.95 | 3.95 | 4.14 |
+| post_40na_mv / post_400na_mv | 159.8 / 156.1 | 168.2 / 167.8 | 136.1 / 159.7 |
+| agc_settle_ms, power-up / step | 0.5 / 7.5 | 0.5 / 9.5 | 0.5 / 8.5 |
+| agc_undershoot_db | 0.17 | 0.65 | 0.01 |
 
 model_agreement and model_bandwidth are met at all three corners. The distortion stretch row is
-missed by 12 to 15 dB. At the gain that 400 nA pulses settle to, MT sets the feedback alone and
-carries 5 to 45 mV, a large share of its gate overdrive, so the second harmonic dominates.
+missed by 13 to 16 dB. At the gain that 400 nA pulses settle to, MT carries most of the feedback
+current and swings about 37 mV, more than Ut, so the second harmonic dominates.
 
-The planted Cf fault (25 pF for 2.5 pF) is aimed at model_bandwidth as well. The model reads Cf from
-the simulated FB-to-IN admittance, so the tt fit above with 22.5 pF added to Cf gives 6.2 kHz
-instead of 59.4 kHz. The faults check itself was not run for this note, because it reruns the whole
-specification first.
+The planted Cf fault (25 pF for 2.5 pF, in the schematic and the drawn MIM) is caught by
+model_bandwidth as well as by bandwidth. In the same sign-off run the model's bandwidth under the
+patch was 5.22 kHz at slow_cold, against 5.24 kHz on transistors.
 
 ## Long records
 
@@ -175,74 +176,73 @@ The AGC map keeps every point. Where VAGC ends within 1 mV of its bottom or top 
 regulate, and the row has regulated = 0 with the amplitude that the map gives at that end. A point
 that has no settle time or undershoot is written as nan, and the record then exits non-zero.
 
-The linearity and distortion records include the amplifier's DC gain, which the bench's distortion
-figure leaves out. At DC the output node gives gm0 dV(IN) + Go dV(TIA_OUT) + dI = 0, so IN falls by
-about dI/gm0 as light rises, and TIA_OUT follows the feedback voltage less that fall. At the settled
-gain gm0 (42.6 uS at tt) is only about 3.5 times the feedback conductance, so the fall is not small.
-The model's Zt at 50 nA and VAGC 0.618 V is 60.4 kOhm with it and 84.9 kOhm without it. The records
-solve the two node equations with the amplifier linear about its operating point at the ambient
-(model.py, static_output), and a test holds the slope of that solution to the transimpedance at zero
-frequency. thd_held_dbc repeats the bench's form with IN held still.
+The linearity and distortion records, like the bench's distortion figure and the loop map, include
+the amplifier's DC gain. At DC the output node gives gm0 dV(IN) + Go dV(TIA_OUT) + dI = 0, so IN falls
+by about dI/gm0 as light rises, and TIA_OUT follows the feedback voltage less that fall. At the
+settled gain gm0 (42.6 uS at tt, VAGC 0.618 V) is only about 3.5 times the feedback conductance, so
+the fall is not small: the model's Zt at 50 nA there is 60.4 kOhm with it and 84.9 kOhm without it.
+The records solve the two node equations with the amplifier linear about its operating point at
+the ambient (model.py, static_output), and a test holds the slope of that solution to the
+transimpedance at zero frequency. thd_held_dbc gives the distortion with IN held still.
 
 ### Results at tt
 
-From `make records` on commit 52ad293, with the model run `signoff sim signoff/griplight.toml model
---corner tt --out build/signoff/model-tt` on the same commit. The map settles to VAGC = 0.6179 V for
+From `make records` on commit 8c7057e, with its model run `signoff sim signoff/griplight.toml model
+--corner tt --out build/signoff/model-tt` on the same commit. The map settles to VAGC = 0.5912 V for
 400 nA pulses, and both TIA records run there.
 
-- The loop regulates from 39.8 to 631 nA, where the settled amplitude stays within 159.9 to
-  164.0 mV (0.22 dB). Below 39.8 nA VAGC stays at its bottom (0.3593 V). From 794 nA VAGC is at its
-  top (0.6865 V), and the amplitude rises to 267.7 mV at 1 uA. The settle time grows from 11.5 ms at
-  50 nA to 24.5 ms at 631 nA.
-- Linearity is 1.82 % of the span, with Zt rising from 60.4 to 74.3 kOhm. With IN held still it
-  would be 3.47 %.
-- THD rises from -53.5 dBc at 20 nA to -23.2 dBc at 400 nA, and it is almost all second harmonic.
-  At 200 nA it is -31.8 dBc, against -26.5 dBc with IN held still (the bench's thd_dbc).
+- The loop regulates from 39.8 nA to 1 uA, where the settled amplitude stays within 156.1 to
+  159.6 mV (0.19 dB). Below 39.8 nA VAGC stays at its bottom (0.3594 V). The settle time is 10.5 ms
+  at 50 nA and 13.5 ms at 1 uA, and VAGC reaches 0.6695 V at 1 uA, under its top of 0.6866 V.
+- Linearity is 3.81 % of the span, with Zt rising from 81.8 to 123.8 kOhm. With IN held still it
+  would be 6.64 %.
+- THD rises from -48.5 dBc at an amplitude of 20 nA to -25.8 dBc at 200 nA (light from 0 to 400 nA),
+  and it is almost all second harmonic. With IN held still it would be -21.4 dBc.
 
 ### Check against transistors
 
-Each record was checked at one point with its review bench at tt, on the extracted core. The
-transistor runs were made on commit 5c80a70, whose circuits are those of 888d20c. VAGC was set to
-0.618 V, the model's value above, rounded.
+Each record was checked at one point with its review bench at tt, on the extracted core, with the
+circuits of commit 8c7057e. VAGC was set to 0.591 V, the model's value above, rounded.
 
 | Record | Point | Figure | Model | Transistors | Model less transistors |
 |---|---|---|---|---|---|
-| AGC transfer | 1 uA | settled amplitude (mV) | 267.7 (POP - PON) | 171.8 (OUTP - OUTN) | +95.9 (+3.9 dB) |
-| AGC transfer | 1 uA | settle_ms | 24.5 | 21.5 | +3.0 |
-| AGC transfer | 1 uA | undershoot_db | 0.000 | 0.003 | -0.003 |
-| AGC transfer | 1 uA | VAGC (V) | 0.6865 (top) | 0.6472 | +0.039 |
-| Linearity | 50 to 450 nA, VAGC 0.618 V | linearity_pct | 1.82 | 1.34 | +0.48 |
-| Linearity | 50 nA | Zt (kOhm) | 60.4 | 60.5 | -0.1 (-0.15 %) |
-| Linearity | 450 nA | Zt (kOhm) | 74.3 | 70.7 | +3.6 (+5.0 %) |
-| Distortion | A = 200 nA, VAGC 0.618 V | thd_dbc | -31.8 | -34.3 | +2.5 dB |
-| Distortion | A = 200 nA | hd3_dbc | -57.1 | -65.0 | +8.0 dB |
-| Distortion | A = 200 nA | fundamental (mV) | 13.30 | 13.06 | +0.24 (+1.8 %) |
+| AGC transfer | 1 uA | settled amplitude (mV) | 156.1 (POP - PON) | 166.7 (OUTP - OUTN) | -10.6 (-0.57 dB) |
+| AGC transfer | 1 uA | settle_ms | 13.5 | 10.5 | +3.0 |
+| AGC transfer | 1 uA | undershoot_db | 0.000 | 0.000 | 0.000 |
+| AGC transfer | 1 uA | VAGC (V) | 0.6695 | 0.6492 | +0.020 |
+| Linearity | 50 to 450 nA, VAGC 0.591 V | linearity_pct | 3.81 | 3.41 | +0.40 |
+| Linearity | 50 nA | Zt (kOhm) | 81.8 | 82.3 | -0.5 (-0.7 %) |
+| Linearity | 450 nA | Zt (kOhm) | 123.8 | 120.1 | +3.7 (+3.1 %) |
+| Distortion | A = 200 nA, VAGC 0.591 V | thd_dbc | -25.8 | -26.7 | +0.9 dB |
+| Distortion | A = 200 nA | hd3_dbc | -46.3 | -48.3 | +2.0 dB |
+| Distortion | A = 200 nA | fundamental (mV) | 19.67 | 19.54 | +0.13 (+0.7 %) |
 
 The transistor figures come from these commands:
 
 ```
 make review-agc-point PEAK_CURRENT=1u
-make review-distortion VAGC=0.618 AMPLITUDE=200n
-make review-linearity VAGC=0.618
+make review-distortion VAGC=0.591 AMPLITUDE=200n
+make review-linearity VAGC=0.591
 ```
 
-- The output followers' gain is 0.997, so POP - PON and OUTP - OUTN differ by well under 1 %.
-- At 1 uA the transistor loop regulates at 0.647 V, while the map runs out of VAGC between 631
-  and 794 nA. At 0.647 V the map's pulse for 1 uA would be 412 mV, so the transistor channel delivers
-  much less than the static step of the feedback voltage at that current. The map takes the post
-  amplifier as linear and the pulse as that static step.
-- The TIA records agree at 50 nA and move apart towards 450 nA, where the model's Zt is 5 % high.
-  The amplifier is linear in the model, so M1's own curvature over the 9.5 mV that IN falls is not
+- The output followers' gain is 0.997, so POP - PON and OUTP - OUTN differ by well under 1 %. The
+  map regulates POP - PON to its own detector's reading, which it takes as instantaneous, so its
+  settled level sits 0.6 dB under the channel's.
+- The map settles 3 ms slower at 1 uA. It takes the attack and the charge path from DC tables,
+  while on transistors the attack acts through each overload pulse.
+- The TIA records agree at 50 nA and move apart towards 450 nA, where the model's Zt is 3 % high.
+  The amplifier is linear in the model, so M1's own curvature over the few mV that IN falls is not
   in it.
-- With IN held still, the bench's distortion figure is 7.8 dB above the transistors at the same
-  VAGC. The stretch row distortion is judged on that figure.
+- Before the map took IN's fall into the pulse amplitude (commit 52029bd), its pulse at 1 uA was
+  twice the transistors' and VAGC ran to its top, and the distortion figure held IN still and read
+  5 to 8 dB above the transistors.
 
 ## Limits of the model
 
 - MT's fit leaves up to 4 % of a curve's peak. The worst Zt error sits at the top of VAGC, where MT
   sets Zt alone.
-- The distortion covers only the feedback network's static nonlinearity at low frequency. The bench's
-  figure holds IN still, and the long records add the amplifier's DC gain but not its curvature.
+- The distortion covers the feedback network's static nonlinearity at low frequency with the
+  amplifier's DC gain, but not the amplifier's own curvature.
 - The AGC map takes the detector's DC characteristics as instantaneous and the timed sink as a
   constant current. It does not model the post amplifier's baseline droop during a pulse or the
   output followers.
