@@ -118,7 +118,7 @@ alter @vpop[pulse] = [ 0 0.12 10u 1u 1u 48u 1 ]
 tran 0.1u 150u 0 0.1u
 let hold_pulse = i(vvpk)
 wrdata agc_pulse.txt hold_pulse
-echo "agc_done = 1"
+echo "end of model_agc"
 .endc
 
 .end

@@ -114,7 +114,7 @@ let zt3 = {$zt_plot_3}.v(out)
 let zt4 = {$zt_plot_4}.v(out)
 let zt5 = {$zt_plot_5}.v(out)
 wrdata compare_zt.txt zt1 zt2 zt3 zt4 zt5
-echo "compare_done = 1"
+echo "end of model_compare"
 .endc
 
 .end

@@ -145,7 +145,7 @@ let i7 = -{$sweep_plot_7}.i(vfb_force)
 let i8 = -{$sweep_plot_8}.i(vfb_force)
 wrdata core_feedback.txt i0 i1 i2 i3 i4 i5 i6 i7 i8
 echo "feedback_in_v = $level_in_bottom"
-echo "core_done = 1"
+echo "end of model_core"
 .endc
 
 .end

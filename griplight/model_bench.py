@@ -16,7 +16,8 @@ from griplight.model import FitError
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 PARALLEL_DECKS = ("model_core", "model_compare")
 SERIAL_DECKS = ("model_agc",)
-DONE = {"model_core": "core_done", "model_compare": "compare_done", "model_agc": "agc_done"}
+# Each deck echoes "end of NAME" as its last step, so a log without it is an unfinished run.
+DONE = ("model_core", "model_compare", "model_agc")
 ECHO = re.compile(r"^(\w+) = (.*)$")
 ERROR = re.compile(r"^\s*error\b|^Error\b|simulation interrupted|timestep too small", re.IGNORECASE)
 SETTINGS = 5
@@ -78,8 +79,8 @@ def read_log(name, directory, returncode=0):
         match = ECHO.match(line.strip())
         if match:
             values[match[1]] = match[2].split()
-    if DONE[name] not in values:
-        raise SimulationError(f"{name}: the run did not reach its end ({DONE[name]} missing)")
+    if f"end of {name}" not in (line.strip() for line in text.splitlines()):
+        raise SimulationError(f"{name}: the run did not reach its end (no line 'end of {name}')")
     return values
 
 

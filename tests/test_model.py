@@ -270,15 +270,15 @@ def finished(tmp_path, log, code=0):
 
 
 def test_deck_log_is_read(tmp_path):
-    values = finished(tmp_path, "hold_c_f = 1.0e-11\nagc_done = 1\n")
+    values = finished(tmp_path, "hold_c_f = 1.0e-11\nend of model_agc\n")
     assert model_bench.number({"model_agc": values}, "model_agc", "hold_c_f") == 1e-11
 
 
 @pytest.mark.parametrize("log, code", [
     ("hold_c_f = 1e-11\n", 0),
-    ("Error: no such vector\nagc_done = 1\n", 0),
-    ("error: no current in IBT\nagc_done = 1\n", 0),
-    ("agc_done = 1\n", 1),
+    ("Error: no such vector\nend of model_agc\n", 0),
+    ("error: no current in IBT\nend of model_agc\n", 0),
+    ("end of model_agc\n", 1),
 ])
 def test_failed_deck_fails(tmp_path, log, code):
     with pytest.raises(model_bench.SimulationError):
@@ -433,9 +433,9 @@ def folder_with_logs(tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.2\n")
     levels = "".join(f"feedback_level_{level} = {0.35 + 0.04 * level}\n" for level in range(1, 9))
     (tmp_path / "model_core.log").write_text(
-        f"vagc_bottom_v = 0.359\nvagc_top_v = 0.686\nfeedback_in_v = 0.255\n{levels}core_done = 1\n")
-    (tmp_path / "model_agc.log").write_text("hold_c_f = 1e-11\nagc_c_f = 7.2e-11\nagc_done = 1\n")
-    (tmp_path / "model_compare.log").write_text("compare_done = 1\n")
+        f"vagc_bottom_v = 0.359\nvagc_top_v = 0.686\nfeedback_in_v = 0.255\n{levels}end of model_core\n")
+    (tmp_path / "model_agc.log").write_text("hold_c_f = 1e-11\nagc_c_f = 7.2e-11\nend of model_agc\n")
+    (tmp_path / "model_compare.log").write_text("end of model_compare\n")
     return tmp_path
 
 
@@ -468,7 +468,7 @@ def test_unfinished_log_fails(tmp_path, capsys):
     out = tmp_path / "agc_transfer.csv"
     assert run_record(folder, out) == 1
     assert not out.exists()
-    assert "agc_done missing" in capsys.readouterr().err
+    assert "no line 'end of model_agc'" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("table", ["v-sweep i0\n0.2 1e-9\n0.1 x\n", "", "0.1 0.2\n0.3 0.4\n"])

@@ -77,7 +77,8 @@ device's gate on VSS, caught by startup_time) were caught in the same run.
 
 Every plot names the run that made it under its axes, with the commit and the netlist of each
 cell. `make datasheet` draws them all from the run of `make signoff`, and `make records-plot` draws
-the AGC transfer from the model's long record.
+the AGC transfer from the model's long record. The figures in the text below come from the
+sign-off run of the results table unless a paragraph names another run.
 
 ### Transimpedance
 
@@ -106,8 +107,8 @@ amplitude at 400 nA is 164.4 mV, 0.46 dB above that at 40 nA, and the channel dr
 ![Input-referred current noise at maximum gain, transistors and model](noise.png)
 
 The input-referred noise at maximum gain is 0.157, 0.146 and 0.194 pA/rtHz at 10 kHz at tt,
-slow_cold and fast_hot, against a limit of 1 pA/rtHz. Near 10 kHz Rf's unit bars give most of it
-(63 % at tt on the schematic, from `make review-noise`). Flicker noise rises below that, and M1's
+slow_cold and fast_hot, against a limit of 1 pA/rtHz. Near 10 kHz Rf's unit bars give most of it (the
+design review's R12 gives the shares, from `make review-noise` on the schematic). Flicker noise rises below that, and M1's
 voltage noise across the input capacitance rises above it. The model follows the .noise sweep
 within 1.2 dB from 10 Hz to 1 MHz.
 
@@ -119,7 +120,8 @@ The model's loop map runs 30 pulses from power-up at each of 21 pulse currents (
 commit 8c7057e at tt). The loop regulates from 39.8 nA to 1 uA, holding the settled amplitude at
 POP - PON between 156.1 and 159.6 mV (0.19 dB), and settles within 13.5 ms. Below 39.8 nA VAGC
 stays at its bottom and the amplitude falls with the light. The transistor channel at 1 uA settles
-in 10.5 ms at 166.7 mV (`make review-agc-point PEAK_CURRENT=1u`).
+in 10.5 ms at 166.7 mV (`make review-agc-point PEAK_CURRENT=1u` on commit c56e686, whose circuits are
+those of 8c7057e).
 
 ### Drawn core
 
@@ -152,7 +154,7 @@ of tia_core that the fit does not use. Its worst Zt error over each setting's ba
   0.194 pA/rtHz from .noise.
 - Its harmonic distortion at 400 nA peak (light from 0 to 400 nA on the 50 nA ambient) is -25.8,
   -23.9 and -26.9 dBc at the VAGC its loop map settles to for 400 nA pulses. A transistor run at
-  tt gives -26.7 dBc at the same VAGC.
+  tt gives -26.7 dBc at the same VAGC (`make review-distortion VAGC=0.591` on commit 8c7057e).
 - The planted Cf of 25 pF in place of 2.5 pF, in the schematic and the drawn MIM, takes the
   model's bandwidth to 5.2 kHz at slow_cold and the transistors' to 5.2 kHz.
 
@@ -166,4 +168,5 @@ of tia_core that the fit does not use. Its worst Zt error over each setting's ba
   VSS.
 - The settled amplitude at 400 nA spreads with mismatch, from 156 to 188 mV over ten samples at tt.
 - At ff, 70 C and 1.32 V with wcs passives the channel settles in 13.5 ms after power-up, the
-  longest of any run of the channel bench.
+  longest of any run of the channel bench (`signoff sim review/review.toml channel --corner ff_wcs
+  --samples 0` on commit c56e686, whose circuits are those of 8c7057e).

@@ -227,6 +227,10 @@ reads its own saturated level, about 0.18 V, just above VREF, and the 40 mV sawt
 re-acquisition brings the held value's mean down to VREF, so the integrator stalls. Not fixed: the
 charge limit and the timer are back as they were, and the case is open (see below).
 
+The four notes below come from ngspice reruns of the decks that `signoff sim signoff/griplight.toml
+channel --corner slow_cold --samples 10` wrote for its nominal run and its samples, with the cells
+as each note left them, and from the tt and fast_hot decks of the earlier whole sign-off run.
+
 **The attack pulled the top rail down to VAGC.** Tracing the attack during an overload pulse at
 slow_cold showed the top rail falling from 758 mV to VAGC within a few us of the trip, after which
 the attack moved VAGC by only 2 mV a pulse. The copy ran through the up path, which mirrors it from

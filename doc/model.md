@@ -179,7 +179,8 @@ that has no settle time or undershoot is written as nan, and the record then exi
 The linearity and distortion records, like the bench's distortion figure and the loop map, include
 the amplifier's DC gain. At DC the output node gives gm0 dV(IN) + Go dV(TIA_OUT) + dI = 0, so IN falls
 by about dI/gm0 as light rises, and TIA_OUT follows the feedback voltage less that fall. At the
-settled gain gm0 (42.6 uS at tt, VAGC 0.618 V) is only about 3.5 times the feedback conductance, so
+settled gain gm0 (42.6 uS at tt and VAGC 0.618 V, in the model run at tt on commit 52ad293, whose
+tia_core is the one above) is only about 3.5 times the feedback conductance, so
 the fall is not small: the model's Zt at 50 nA there is 60.4 kOhm with it and 84.9 kOhm without it.
 The records solve the two node equations with the amplifier linear about its operating point at
 the ambient (model.py, static_output), and a test holds the slope of that solution to the
@@ -201,8 +202,9 @@ From `make records` on commit 8c7057e, with its model run `signoff sim signoff/g
 
 ### Check against transistors
 
-Each record was checked at one point with its review bench at tt, on the extracted core, with the
-circuits of commit 8c7057e. VAGC was set to 0.591 V, the model's value above, rounded.
+Each record was checked at one point with its review bench at tt, on the extracted core:
+review-distortion and review-linearity on commit 8c7057e, review-agc-point on commit c56e686,
+whose circuits are those of 8c7057e. VAGC was set to 0.591 V, the model's value above, rounded.
 
 | Record | Point | Figure | Model | Transistors | Model less transistors |
 |---|---|---|---|---|---|
