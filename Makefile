@@ -24,6 +24,8 @@ CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop re
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+.DELETE_ON_ERROR:
+
 .PHONY: channel test bench signoff layout layout-picture review review-step review-large-signal \
 	review-trim-switch review-postamp review-buffer review-trim-70c review-agc-mid review-loop \
 	review-integrator review-crossings review-channel-skew review-noise review-agc-point review-distortion \
@@ -46,17 +48,18 @@ test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # DRAWN TIA CORE
-$(GDS): layout/tia_core.py
+# layout/run.sh gives each KLayout run its own temporary directory and fails on an error in its log.
+$(GDS): layout/tia_core.py layout/run.sh
 	rm -f $@
 	mkdir -p build/gds
-	klayout -zz -r layout/tia_core.py
+	@layout/run.sh layout/tia_core.py build/log/tia_core_layout.log
 
 layout:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
 
 layout-picture: layout
-	klayout -zz -r layout/tia_core_picture.py
+	@layout/run.sh layout/tia_core_picture.py build/log/tia_core_picture.log
 
 # ONE BENCH AT ONE CORNER, AND THE WHOLE SIGN-OFF
 bench: $(SETUP) $(GDS)

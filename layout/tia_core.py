@@ -27,7 +27,10 @@ def rect(name, x0, y0, x1, y1):
 def place(device, x, y, **params):
     key = (device,) + tuple(sorted(params.items()))
     if key not in pcells:
-        pcells[key] = layout.create_cell(device, "SG13_dev", params)
+        cell = layout.create_cell(device, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"layout: the kit's library SG13_dev gave no PCell {device}")
+        pcells[key] = cell
     top.insert(db.DCellInstArray(pcells[key].cell_index(), db.DTrans(x, y)))
 
 

@@ -287,6 +287,16 @@ the simulator options of both configurations, which brings the operating point t
 the filtered gate by 0.4 mV (ss, 27 C). The core's figures moved by under 0.05 dB. A tenth of that
 conductance moved the gate by 0.04 mV but made tia_loop run four times longer at tt.
 
+**A fault build of the sign-off broke in the kit's PCell library.** The sign-off builds the layout
+for its two capacitor faults at once, each in its own copy of the project. The kit's library
+writes each preprocessed PCell module to one fixed name in the temporary directory and deletes it
+once loaded, so one build deleted the other's via_stack module before that build could, and the
+second failed with FileNotFoundError in the library's loader. KLayout still exits 0 then. Ten rounds
+of eight `klayout -zz` runs of an empty script, started together with KLAYOUT_PATH set, gave 10 and
+then 8 such errors in 80 runs. Fix: layout/run.sh runs each layout script with a temporary
+directory of its own and fails on an error or traceback in its log; ten such rounds with private
+directories gave none. The layout script also stops when the library gives no PCell.
+
 ## Simulation
 
 **Mismatch samples failed their operating point or stopped at the power-on release.** In the
