@@ -4,7 +4,6 @@ BENCH ?= channel
 CORNER ?= tt
 PYTHON ?= python3
 SETUP := build/.setup
-GDS := build/gds/tia_core.gds
 JOBS ?= 2
 CHANNEL_RUN := build/signoff/channel-tt
 CHANNEL_SIM := signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(CHANNEL_RUN)
@@ -29,7 +28,7 @@ export KLAYOUT_PATH
 .PHONY: channel test bench signoff layout layout-picture review review-step review-large-signal \
 	review-trim-switch review-postamp review-buffer review-trim-70c review-agc-mid review-loop \
 	review-integrator review-crossings review-channel-skew review-noise review-agc-point review-distortion \
-	review-linearity record-agc-transfer record-linearity record-distortion records records-plot datasheet
+	review-linearity review-brownout review-release record-agc-transfer record-linearity record-distortion records records-plot datasheet
 
 # SET-UP
 $(SETUP): requirements.txt
@@ -38,7 +37,7 @@ $(SETUP): requirements.txt
 
 # MAIN BENCH AND TESTS
 # The mismatch samples are left to the sign-off, where they take 16 min of CPU.
-channel: $(SETUP) $(GDS)
+channel: $(SETUP) $(DRAWN_GDS)
 	$(CHANNEL_SIM)
 	mkdir -p build/plots
 	$(PYTHON) -m griplight.plots channel $(CHANNEL_RUN)/spec/channel/tt --out build/plots/channel_tt.png \
@@ -47,25 +46,33 @@ channel: $(SETUP) $(GDS)
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-# DRAWN TIA CORE
+# DRAWN BLOCKS
 # layout/run.sh gives each KLayout run its own temporary directory and fails on an error in its log.
-$(GDS): layout/tia_core.py layout/run.sh
+# A fault's build draws only the block that it patches (make layout-BLOCK).
+DRAWN := tia_core output_buffer postamp
+DRAWN_GDS := $(foreach block,$(DRAWN),build/gds/$(block).gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py layout/run.sh
 	rm -f $@
 	mkdir -p build/gds
-	@layout/run.sh layout/tia_core.py build/log/tia_core_layout.log
+	@layout/run.sh layout/$*.py build/log/$*_layout.log
 
 layout:
-	rm -f $(GDS)
-	$(MAKE) $(GDS)
+	rm -f $(DRAWN_GDS)
+	$(MAKE) $(DRAWN_GDS)
+
+layout-%:
+	rm -f build/gds/$*.gds
+	$(MAKE) build/gds/$*.gds
 
 layout-picture: layout
-	@layout/run.sh layout/tia_core_picture.py build/log/tia_core_picture.log
+	BLOCKS="$(DRAWN)" layout/run.sh layout/picture.py build/log/layout_picture.log
 
 # ONE BENCH AT ONE CORNER, AND THE WHOLE SIGN-OFF
-bench: $(SETUP) $(GDS)
+bench: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: $(SETUP) $(GDS)
+signoff: $(SETUP) $(DRAWN_GDS)
 	signoff run $(CONFIG)
 
 # REVIEW RUNS OUTSIDE CI
@@ -73,47 +80,55 @@ review: review-step review-large-signal review-trim-switch review-postamp review
 	review-trim-70c review-agc-mid review-loop review-integrator review-noise review-agc-point \
 	review-distortion review-linearity
 
-review-step: $(SETUP) $(GDS)
+review-step: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) step --corner slow_cold
 	signoff sim $(REVIEW) step --corner fast_hot_low
 
-review-large-signal: $(SETUP) $(GDS)
+review-large-signal: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) review_tia_large_signal --corner slow_cold
 
-review-trim-switch: $(SETUP) $(GDS)
+review-trim-switch: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) review_trim_switch --corner slow_cold
 
-review-postamp: $(SETUP) $(GDS)
+review-postamp: $(SETUP) $(DRAWN_GDS)
 	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_postamp_dc --corner $$corner || exit 1; done
 
-review-buffer: $(SETUP) $(GDS)
+review-buffer: $(SETUP) $(DRAWN_GDS)
 	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_buffer_gain --corner $$corner || exit 1; done
 
-review-trim-70c: $(SETUP) $(GDS)
+review-trim-70c: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) tia_ac --corner tt_hot
 
-review-agc-mid: $(SETUP) $(GDS)
+review-agc-mid: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) agc_mid --corner fast_cold_low
 
-review-loop: $(SETUP) $(GDS)
+# The release where the loop gain from pulse to pulse is highest.
+review-release: $(SETUP) $(DRAWN_GDS)
+	signoff sim $(REVIEW) step_down --corner fast_cold_low --samples 0
+
+# The channel through a dip of the supply to 0.6 V and to 0 V.
+review-brownout: $(SETUP) $(DRAWN_GDS)
+	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) brownout --corner $$corner --samples 0 || exit 1; done
+
+review-loop: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) tia_loop --corner fast_cold_high
 
 # The schematic keeps the device names; the extraction splits Rf into its unit bars.
-review-noise: $(SETUP) $(GDS)
+review-noise: $(SETUP) $(DRAWN_GDS)
 	for corner in tt slow_cold fast_hot; do signoff sim $(REVIEW) review_noise_sources --corner $$corner --schematic || exit 1; done
 
-review-integrator: $(SETUP) $(GDS)
+review-integrator: $(SETUP) $(DRAWN_GDS)
 	for corner in tt slow_cold fast_hot fast_cold_low; do signoff sim $(REVIEW) review_integrator --corner $$corner || exit 1; done
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
 # Every bench runs at every crossing even after a failure, so the record is complete; the target
 # fails at the end if any run did.
-review-crossings: $(SETUP) $(GDS)
+review-crossings: $(SETUP) $(DRAWN_GDS)
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim $(REVIEW) $$bench --corner $$corner -j $(JOBS) || status=1; done; done; exit $$status
 
 # Nominal runs only: the mismatch rows are judged at their own corners in the sign-off.
-review-channel-skew: $(SETUP) $(GDS)
+review-channel-skew: $(SETUP) $(DRAWN_GDS)
 	status=0; for corner in ss_bcs ff_wcs; do \
 		signoff sim $(REVIEW) channel --corner $$corner --samples 0 -j $(JOBS) || status=1; done; exit $$status
 
@@ -121,21 +136,21 @@ review-channel-skew: $(SETUP) $(GDS)
 # VAGC defaults to 0.585 V, the mean of v(xchan.vagc) over the period of pulse 60 in the nominal
 # channel run at tt on commit d6dc762, where the loop holds 400 nA pulses. The folder names carry
 # the current and the amplitude because signoff empties the folder it writes to.
-review-agc-point: $(SETUP) $(GDS)
+review-agc-point: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) review_agc_point --corner tt --at ipk=$(PEAK_CURRENT) \
 		--out build/signoff/review-agc-point-$(PEAK_CURRENT)
 
-review-distortion: $(SETUP) $(GDS)
+review-distortion: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) review_distortion --corner tt --at vagc=$(VAGC) --at amplitude=$(AMPLITUDE) \
 		--out build/signoff/review-distortion-$(AMPLITUDE)
 
-review-linearity: $(SETUP) $(GDS)
+review-linearity: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) review_linearity --corner tt --at vagc=$(VAGC) --out build/signoff/review-linearity
 
 # MODEL RECORDS OUTSIDE CI
 # One model run at tt feeds every record. The bench writes model_parameters.json only after all its
 # fits, so the file stands for a finished run.
-$(MODEL_DONE): $(SETUP) $(GDS) $(CONFIG) $(wildcard cells/*.sp) $(wildcard benches/model_*.sp) \
+$(MODEL_DONE): $(SETUP) $(DRAWN_GDS) $(CONFIG) $(wildcard cells/*.sp) $(wildcard benches/model_*.sp) \
 	$(wildcard benches/*.inc) griplight/model.py griplight/model_bench.py
 	$(MODEL_SIM)
 

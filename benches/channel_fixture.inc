@@ -1,11 +1,16 @@
 * CHANNEL FIXTURE
-* The including deck sets ipk1, count1, ipk2 and count2. Pulse k starts at (k - 0.5) ms, 50 us wide
+* The including deck sets ipk1, count1, ipk2 and count2, and may move the supply dips. Pulse k starts at (k - 0.5) ms, 50 us wide
 * with 1 us edges, count1 pulses of ipk1 and then count2 of ipk2. light_ac and supply_ac set the AC
 * stimulus, light for the trim search and the supply for rejection.
 .param light_ac=1 supply_ac=0
 
 * SUPPLY
-vdd vdd 0 dc {vdd} ac {supply_ac} pwl(0 0 10u {vdd})
+* Two dips of 100 us with 10 us edges, to dip1_level and dip2_level, start at dip1_time and dip2_time.
+* They lie beyond every run unless a deck moves them.
+.param dip1_time=1 dip1_level=0 dip2_time=2 dip2_level=0
+vdd vdd 0 dc {vdd} ac {supply_ac} pwl(0 0 10u {vdd}
++ {dip1_time} {vdd} {dip1_time + 10u} {dip1_level} {dip1_time + 110u} {dip1_level} {dip1_time + 120u} {vdd}
++ {dip2_time} {vdd} {dip2_time + 10u} {dip2_level} {dip2_time + 110u} {dip2_level} {dip2_time + 120u} {vdd})
 
 * PHOTODIODE
 * Light draws current out of IN. ilight carries the AC stimulus of the trim search.

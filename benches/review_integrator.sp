@@ -42,10 +42,15 @@ xmt mtd2 vagc mts 0 sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * that the attack threshold is an offset above VREF.
 vrefs vrefs 0 pwl(0 {vref} 15m {vref} 15.01m 0.3 18m 0.3 18.01m {vref})
 rref vrefs vref 10k
+* The climb to the top holds VPK at the clamp from 19 to 99 ms, because at ff_wcs the integrator was
+* still slewing at the end of a 35 ms window. The error of -30 mV reads the linear down slope, just
+* above the release trip, and VPK at zero reads the release.
+.param top_end=99m
 vpks vpks 0 pwl(0 0 1m 0 1.01m {0.8*vref} 4m {0.8*vref} 4.01m {vref} 7m {vref}
 + 7.01m {1.2*vref} 10m {1.2*vref} 10.01m 0 11m 0 11.01m {1.3*vref} 14m {1.3*vref}
-+ 14.01m 0 15m 0 15.01m 0.345 18m 0.345 18.01m 0 19m 0 19.01m {1.3*vref} 54m {1.3*vref}
-+ 54.01m {1.2*vref} 58m {1.2*vref} 58.01m {vref-0.045} 61m {vref-0.045} 61.01m 0)
++ 14.01m 0 15m 0 15.01m 0.345 18m 0.345 18.01m 0 19m 0 19.01m {1.3*vref} {top_end} {1.3*vref}
++ {top_end + 0.01m} {1.2*vref} {top_end + 4m} {1.2*vref} {top_end + 4.01m} {vref - 0.03} {top_end + 7m} {vref - 0.03}
++ {top_end + 7.01m} 0)
 rpk vpks vpk 10k
 vpor pors 0 pwl(0 {vdd} 1m {vdd} 1.01m 0 10m 0 10.01m {vdd} 11m {vdd} 11.01m 0
 + 14m 0 14.01m {vdd} 15m {vdd} 15.01m 0 18m 0 18.01m {vdd} 19m {vdd} 19.01m 0)
@@ -62,12 +67,12 @@ xagc2 vddh 0 vpk2 vref 0 vagc2 iba2 iatk2 agc_integrator
 .control
 set num_threads=1
 set failed = 0
-tran 10u 78m
+tran 10u 123m
 
 * RUN
 let rmt = 0.01/(-i(vmtd))
 let supply = -i(vdd)
-foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb vbots vrail vtopa
+foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb srla srlb vbots vrail vtopa
   let $name = -1e30
 end
 meas tran vpor find v(vagc) at=1m
@@ -83,15 +88,17 @@ meas tran s13a find v(vagc) at=11.5m
 meas tran s13b find v(vagc) at=13.5m
 meas tran s45a find v(vagc) at=15.5m
 meas tran s45b find v(vagc) at=17.5m
-meas tran vtop avg v(vagc) from=53m to=54m
-meas tran rtop avg rmt from=53m to=54m
-meas tran vtopn avg v(vagc) from=57m to=58m
-meas tran sdna find v(vagc) at=59m
-meas tran sdnb find v(vagc) at=61m
-meas tran vbots avg v(vagc) from=77m to=78m
-meas tran vrail avg v(xagc.top) from=53m to=54m
-meas tran vtopa avg v(vagc) from=51m to=52m
-foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb vbots vrail vtopa
+meas tran vtop avg v(vagc) from=98m to=99m
+meas tran rtop avg rmt from=98m to=99m
+meas tran vtopn avg v(vagc) from=102m to=103m
+meas tran sdna find v(vagc) at=104m
+meas tran sdnb find v(vagc) at=106m
+meas tran srla find v(vagc) at=106.2m
+meas tran srlb find v(vagc) at=107.2m
+meas tran vbots avg v(vagc) from=122m to=123m
+meas tran vrail avg v(xagc.top) from=98m to=99m
+meas tran vtopa avg v(vagc) from=96m to=97m
+foreach name vpor vbot rbot inv inrv isup iba s12a s12b s13a s13b s45a s45b vtop rtop vtopn sdna sdnb srla srlb vbots vrail vtopa
   let check = $name
   if check < -1e29
     echo "ERROR: measure $name failed"
@@ -122,6 +129,7 @@ let slope_120_mv_ms = (s12b - s12a)*1e3/2
 let slope_130_mv_ms = (s13b - s13a)*1e3/2
 let slope_vref300_mv_ms = (s45b - s45a)*1e3/2
 let slope_down_mv_ms = (sdnb - sdna)*1e3/2
+let slope_release_mv_ms = (srlb - srla)*1e3
 
 if $failed = 0
   echo "vagc_bottom_v = $&vagc_bottom_v"
@@ -137,6 +145,7 @@ if $failed = 0
   echo "slope_130_mv_ms = $&slope_130_mv_ms"
   echo "slope_vref300_mv_ms = $&slope_vref300_mv_ms"
   echo "slope_down_mv_ms = $&slope_down_mv_ms"
+  echo "slope_release_mv_ms = $&slope_release_mv_ms"
   echo "supply_na = $&supply_na"
   echo "iba_na = $&iba_na"
 end

@@ -8,7 +8,8 @@ save v(vpk) v(pop) v(pon) v(vdd) v(ibk) v(iba)
 
 * The loop only has gain while it charges the hold, so isink draws a steady charge current from VPK
 * and the loop answers a 0.5 mV step at TIA_OUT (about 2 mV at POP, PON) around that state. The two
-* currents are an eighth and a half of the charge limit.
+* currents are an eighth and a half of the charge limit. At ff_wcs the 10 nA case still crept by 3.7 %
+* of its step 100 us after it, so the response runs for 400 us.
 alterparam out_step = 0.5m
 foreach current 10n 40n
   alterparam sink = $current
@@ -23,17 +24,17 @@ foreach current 10n 40n
     echo "error: VPK does not follow POP - PON"
     set failed = 1
   end
-  tran 10n 200u 0 20n
+  tran 10n 500u 0 20n
 
 * RESPONSE
   foreach name initial final early late peak
     let $name = -1e30
   end
   meas tran initial avg v(vpk) from=80u to=100u > /dev/null
-  meas tran final avg v(vpk) from=160u to=200u > /dev/null
-  meas tran early avg v(vpk) from=160u to=180u > /dev/null
-  meas tran late avg v(vpk) from=180u to=200u > /dev/null
-  meas tran peak max v(vpk) from=100u to=200u > /dev/null
+  meas tran final avg v(vpk) from=400u to=500u > /dev/null
+  meas tran early avg v(vpk) from=400u to=450u > /dev/null
+  meas tran late avg v(vpk) from=450u to=500u > /dev/null
+  meas tran peak max v(vpk) from=100u to=500u > /dev/null
   foreach name initial final early late peak
     let check = $name
     if check < -1e29

@@ -25,14 +25,11 @@ xrf5 f4 f5 VSS rhigh w=0.5u l=1235u b=0
 xrf6 f5 f6 VSS rhigh w=0.5u l=1235u b=0
 xrf7 f6 f7 VSS rhigh w=0.5u l=1235u b=0
 xrf8 f7 REF VSS rhigh w=0.5u l=1235u b=0
-xcf REF VSS cap_cmim w=106.5u l=106.5u  ; 17 pF, 0.54 ms with R_LP at tt
+xcf1 REF VSS cap_cmim w=53.25u l=53.25u  ; 17 pF in four, 0.54 ms with R_LP at tt
+xcf2 REF VSS cap_cmim w=53.25u l=53.25u  ; one 106.5 um MIM would break MIM.g (5625 um2)
+xcf3 REF VSS cap_cmim w=53.25u l=53.25u
+xcf4 REF VSS cap_cmim w=53.25u l=53.25u
 
 * FAST SETTLE
 xms TIA_OUT POR REF VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; 2 um2 keeps the opening step on REF under 0.5 mV
-
-* WIRE LOADS
-xcti TIA_OUT VSS cparasitic c=10f
-xcre REF VSS cparasitic c=5f
-xcpp POP VSS cparasitic c=10f
-xcpn PON VSS cparasitic c=10f
 .ends

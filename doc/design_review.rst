@@ -290,3 +290,82 @@ comes from one ``signoff sim review/review.toml BENCH --corner C`` run.
      - 
 
 ``make review-agc-mid`` (ff, 0 C, 1.08 V) settled in 1.5 and 6.5 ms with no alternation (undershoot_db 0.27).
+
+Review of the work beyond the specification
+-------------------------------------------
+
+The landed channel was reviewed again by reading its cells, the drawn core and the pulse waveforms,
+and by running the channel on cases that no bench held. The findings and their present state are
+below. Figures marked schematic come from ``signoff sim`` runs on the cells of this landing with the
+post amplifier and the followers as schematics; the sign-off run of the landing gives the extracted
+figures of each row in the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and recorded result
+   * - R16
+     - 30 pulses at 400 nA then 30 at 40 nA: the 40 nA segment settled in 15.5 ms at tt and 16.5 ms
+       at slow_cold, and at fast_hot the pulses still rose at the end of the run, because only the
+       transconductor's nA tails pulled VAGC down.
+     - Margin; beyond 20 ms at fast_hot.
+     - A release path in agc_integrator steers 2 nA of the sink reference into the down path while
+       the held peak sits under about 0.83 VREF (a 2:1 pair). A trip at half of VREF never fired at
+       fast_hot (see the design failure notes).
+     - step_down (40, 400 and 40 nA, 30 pulses each) at the three corners in CI, with the rows
+       agc_release_settle and agc_release_level. Schematic: 6.5 and 9.5 ms, -0.06 dB (tt, on the
+       first 2:1 cut); the final cells' figures are in the sign-off run. ``make review-release``
+       runs the same bench at ff, 0 C, 1.08 V.
+   * - R17
+     - The stretch row distortion had no design attempt (-25.8 dBc at tt against -40 dBc).
+     - The one row of the specification still missed.
+     - Three attempts on MT's square term: two series units, MT of half the W/L with its replicas,
+       and a capacitive bootstrap of MT's gate. The best reached -30.6 dBc at 4 dB of gain range;
+       none reached -40 dBc, so MT is unchanged.
+     - The model's distortion row and ``make review-distortion`` at the settled VAGC, at tt on the
+       schematic; the table of the three attempts is in the design failure notes (Model). The row
+       stays in signoff/pending.
+   * - R18
+     - psrr read 43.3 to 45.2 dB on the extracted core against 53 to 55 dB on the schematic, because
+       the load's filtered gate had 24.7 fF to VSS.
+     - Margin; the stretch row held at 43.3 dB.
+     - One n-well on VDD holds the filter and the load, and a TopMetal1 ring on VDD surrounds the
+       filter MIMs' top plate, so pgate has 1.2 fF to VSS.
+     - The project row psrr_extracted (at least 50 dB) at the three corners in CI. The redrawn core
+       read 51.05, 51.16 and 50.33 dB at tt, slow_cold and fast_hot, from 43.81, 43.35 and 45.16 dB.
+   * - R19
+     - At ff_wcs track_loop's 10 nA case and review_integrator ended their windows still moving,
+       so neither gave a figure.
+     - A crossing without a record.
+     - track_loop's response runs 400 us after the step and review_integrator's climb 80 ms, by
+       count of steps.
+     - At ff_wcs (schematic): track_loop 0 % overshoot on both currents; review_integrator reads
+       VAGC from 0.223 to 0.564 V, MT at 68 kOhm at the top, 19 mV under its rail.
+   * - R25
+     - After a dip of the supply the power-on reset does not re-arm: the delay's ramp is clamped
+       below VSS and xpd never trips again.
+     - Breaks the reset after a brown-out.
+     - Not fixed. A detector comparing VDD with a drop of rhigh against the rhigh reference tripped
+       at every corner in the bias alone but left the channel's operating point unsolved (design
+       failure notes, Bias).
+     - ``make review-brownout`` runs the channel through a dip to 0.6 V and to 0 V. Open in
+       signoff/pending, before bias is drawn.
+   * - R27
+     - agc_ratio at the hot corners takes the whole spread of the regulated peak, about 2.3 and 2.7 dB
+       for a ten-sample worst at fast_hot and ff_wcs.
+     - Margin.
+     - Not run yet. The release adds to it: agc_ratio at fast_hot rose from 1.12 to 1.44 dB
+       (schematic), since the release acts briefly in each regulated period there.
+     - To be recorded by the channel's ten samples at fast_hot and ``make review-channel-skew``.
+   * - R28
+     - Row A of the drawn PMOS load, with the reference diode and the cascode feed, started 0.31 um
+       from its n-well's edge.
+     - Margin; no model term shows it.
+     - The load is three rows with dummies at each end, the diode and the cascode feed either side
+       of the centre unit of the middle row, and every unit at least 6.5 um inside the well.
+     - signoff/tia_core.toml (drc, lvs, core_zt_max) and the channel's rows on the extracted core.

@@ -10,6 +10,11 @@ PEAK_WINDOW = 60e-6
 BASELINE_WINDOW = 20e-6
 SEGMENTS = ((1, 30, 0.0), (31, 60, 30e-3))  # first pulse, last pulse, start time
 STEP_SEGMENTS = ((1, 5, 0.0), (6, 25, 5e-3))
+STEP_DOWN_SEGMENTS = ((1, 30, 0.0), (31, 60, 30e-3), (61, 90, 60e-3))
+BROWNOUT_DIPS = (25.2e-3, 50.2e-3)
+BROWNOUT_SEGMENTS = ((1, 25, 0.0), (26, 50, BROWNOUT_DIPS[0]), (51, 75, BROWNOUT_DIPS[1]))
+DIP_DEPTH = 0.8
+RETURN_LEVEL = 0.95
 FINAL_PULSES = 5
 SETTLE_BAND_DB = 0.5
 POWER_PULSES = (51, 60)
@@ -196,6 +201,35 @@ def reset_release(time, por, vdd):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
+def crossing(time, values, index):
+    """Time at which values pass zero between samples index - 1 and index."""
+    fraction = values[index - 1] / (values[index - 1] - values[index])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def reset_hold(time, vdd, por, dip_start, span=1e-3):
+    """(hold, reason): the time from the supply's return after the dip at dip_start to the fall of
+    POR, or None with the reason when POR is low at the return or never falls. The supply has
+    returned when it is back at RETURN_LEVEL of its mean over span before the dip."""
+    level = window_mean(time, vdd, dip_start - span, dip_start)
+    index = np.arange(len(time))
+    low = np.nonzero((time >= dip_start) & (vdd < DIP_DEPTH * level))[0]
+    if low.size == 0:
+        raise ValueError(f"the supply does not dip under {DIP_DEPTH:g} of {level:.4g} V after {dip_start * 1e3:.4f} ms")
+    back = np.nonzero((index > low[0]) & (vdd >= RETURN_LEVEL * level))[0]
+    if back.size == 0:
+        raise ValueError(f"the supply does not return after the dip at {dip_start * 1e3:.4f} ms")
+    returned = crossing(time, vdd - RETURN_LEVEL * level, back[0])
+
+    margin = por - 0.5 * vdd
+    if np.interp(returned, time, margin) <= 0:
+        return None, f"POR is low when the supply returns at {returned * 1e3:.4f} ms"
+    falls = np.nonzero((index >= back[0]) & (margin <= 0))[0]
+    if falls.size == 0:
+        return None, f"POR never falls after the supply returns at {returned * 1e3:.4f} ms"
+    return crossing(time, margin, falls[0]) - returned, ""
+
+
 # FREQUENCY RESPONSE
 
 def decibels(response):
@@ -370,6 +404,31 @@ def agc_mid_figures(table):
 def step_figures(table):
     finals, settles, dip = segment_figures(table, STEP_SEGMENTS)
     return [settles[1], dip, *(Figure("segment_mv", final * 1e3) for final in finals)]
+
+
+def step_down_figures(table):
+    """Settling of the rise and of the fall, and the last segment's level against the first, which
+    catches a fall that still creeps at the end of its segment."""
+    finals, settles, _ = segment_figures(table, STEP_DOWN_SEGMENTS)
+    first, _, last = finals
+    if first > 0 and last > 0:
+        level = Figure("level_db", 20 * np.log10(last / first))
+    else:
+        level = Figure("level_db", None, f"final amplitudes {first * 1e3:.4g} and {last * 1e3:.4g} mV are not both positive")
+    return [settles[1], settles[2], level, *(Figure("segment_mv", final * 1e3) for final in finals)]
+
+
+def brownout_figures(table):
+    """The reset's hold after each supply dip, and the settling of the pulses after it."""
+    time = column(table, "time")
+    vdd = column(table, "v(vdd)")
+    por = column(table, "v(xchan.por)")
+    holds = []
+    for dip in BROWNOUT_DIPS:
+        hold, reason = reset_hold(time, vdd, por, dip)
+        holds.append(Figure("por_hold_ms", None if hold is None else hold * 1e3, reason))
+    finals, settles, _ = segment_figures(table, BROWNOUT_SEGMENTS)
+    return [*holds, settles[1], settles[2], *(Figure("segment_mv", final * 1e3) for final in finals)]
 
 
 def tia_ac_figures(table):

@@ -5,13 +5,15 @@ from pathlib import Path
 
 from griplight.noise import noise_source_figures, read_noise_summary
 from griplight.measure import (
-    agc_mid_figures, agc_point_figures, channel_figures, distortion_figures, linearity_figures, read_table,
-    step_figures, tia_ac_figures, tia_loop_figures)
+    agc_mid_figures, agc_point_figures, brownout_figures, channel_figures, distortion_figures, linearity_figures, read_table,
+    step_down_figures, step_figures, tia_ac_figures, tia_loop_figures)
 
 BENCHES = {
     "channel": ("pulses.txt", read_table, channel_figures),
     "agc_mid": ("pulses.txt", read_table, agc_mid_figures),
     "step": ("pulses.txt", read_table, step_figures),
+    "step_down": ("pulses.txt", read_table, step_down_figures),
+    "brownout": ("pulses.txt", read_table, brownout_figures),
     "tia_ac": ("tia_ac.txt", partial(read_table, complex=True), tia_ac_figures),
     "tia_loop": ("tia_loop.txt", partial(read_table, complex=True), tia_loop_figures),
     "noise_sources": ("noise_sources.txt", read_noise_summary, noise_source_figures),

@@ -1,86 +1,12 @@
-import os
+import os, sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
+from draw import Drawing
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("tia_core")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "Metal3.pin": (30, 2),
-}
-VIA_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-pcells = {}
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer(name)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def place(device, x, y, **params):
-    key = (device,) + tuple(sorted(params.items()))
-    if key not in pcells:
-        cell = layout.create_cell(device, "SG13_dev", params)
-        if cell is None:
-            raise SystemExit(f"layout: the kit's library SG13_dev gave no PCell {device}")
-        pcells[key] = cell
-    top.insert(db.DCellInstArray(pcells[key].cell_index(), db.DTrans(x, y)))
-
-
-def via(x, y, bottom, upper):
-    place("via_stack", x, y, b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1)
-    for name in VIA_NAMES[VIA_NAMES.index(bottom) + 1:VIA_NAMES.index(upper)]:
-        rect(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)  # M2.d to M4.d minimum area
-
-
-def wire_v(x, y0, y1, name="Metal2", width=0.2):
-    rect(name, x - width / 2, y0, x + width / 2, y1)
-
-
-def wire_h(y, x0, x1, name="Metal3", width=0.3):
-    rect(name, x0, y - width / 2, x1, y + width / 2)
-
-
-def comb(track, points, ends=()):
-    # Metal2 stubs from Metal1 points to one Metal3 track
-    xs = [x for x, _ in points] + list(ends)
-    for x, y in points:
-        via(x, y, "Metal1", "Metal2")
-        if abs(track - y) < 0.6:
-            wire_v(x, (y + track) / 2 - 0.4, (y + track) / 2 + 0.4)
-        else:
-            wire_v(x, y, track)
-        via(x, track, "Metal2", "Metal3")
-    wire_h(track, min(xs) - 0.15, max(xs) + 0.15)
-
-
-def riser(x, tracks):
-    for y in tracks:
-        via(x, y, "Metal3", "Metal4")
-    wire_v(x, min(tracks), max(tracks), "Metal4", 0.3)
-
-
-def label(text, x, y):
-    rect("Metal3.pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    top.shapes(layer("Metal3.pin")).insert(db.DText(text, db.DTrans(x, y)))
-
-
-def mos(device, x, y, w, l, gate_up=True):
-    # One finger; returns left, right and gate contact points on Metal1
-    place(device, x, y, w=f"{w}u", l=f"{l}u", ng="1")
-    center = x + 0.34 + l / 2
-    edge, sign = (y + w, 1) if gate_up else (y, -1)
-    rect("GatPoly", x + 0.34, edge, x + 0.34 + l, edge + sign * 0.48)
-    rect("Cont", center - 0.08, edge + sign * 0.25, center + 0.08, edge + sign * 0.41)
-    rect("Metal1", center - 0.25, edge + sign * 0.2, center + 0.25, edge + sign * 0.46)
-    return (x + 0.15, y + w / 2), (x + l + 0.53, y + w / 2), (center, edge + sign * 0.33)
+drawing = Drawing("tia_core")
+comb, riser, mos = drawing.comb, drawing.riser, drawing.mos
+rect, place, via, wire_v, wire_h, label = (drawing.rect, drawing.place, drawing.via, drawing.wire_v,
+                                           drawing.wire_h, drawing.label)
 
 
 def bars(x, y, count, length, enter_top=True, pitch=0.8):
@@ -107,43 +33,70 @@ def mim(x, y, side):
 X_VDD, X_PGATE, X_IBT, X_OUT, X_VCAS, X_LD = 103.0, 104.0, 105.0, 106.0, 107.0, 108.0
 X_PORT_LEFT, X_PORT_RIGHT = -6.0, 110.0
 
+# LOAD-GATE WELL
+# One n-well on VDD holds the filter and the PMOS load, so every wire of pgate lies over VDD. It
+# reaches at least 3 um past every PMOS, to keep the mirror clear of well-edge shifts of |Vt|.
+rect("NWell", -2.5, -13.5, 124.5, 79.0)
+
 # LOAD-GATE FILTER
-# xrfil is 150 bars of 40 um in an n-well on VDD, so its body is VDD. xcfil is two 58 um MIMs over
-# it, because one 82 um MIM would break MIM.g.
+# xrfil is 150 bars of 40 um, so its body is VDD. xcfil is two 58 um MIMs over it, because one
+# 82 um MIM would break MIM.g. pgate leaves the filter at its right end, next to its riser.
 Y_IBT, Y_VDD_F, Y_PGATE_F = 50.5, 52.0, 54.0
-rect("NWell", 0.0, -1.2, 121.7, 43.6)
 place("ntap1", 3.0, 42.0, w="115u", l="1u")
 ibt_head, heads = bars(1.0, 0.0, 150, 40)
 comb(Y_IBT, [ibt_head], ends=(X_PORT_LEFT, X_IBT))
-comb(Y_PGATE_F, [heads[-1]], ends=(21.0, X_PGATE))
-for x in (2.0, 61.7):
-    mim(x, -9.0, 58)
-    rect("TopMetal1", x + 19.0, 48.0, x + 21.0, 54.9)
-    via(x + 20.0, Y_PGATE_F, "Metal3", "TopMetal1")
-    rect("Metal5", x + 38.0, 49.0, x + 40.0, 52.4)
-    via(x + 39.0, Y_VDD_F, "Metal3", "Metal5")
+comb(Y_PGATE_F, [heads[-1]], ends=(X_PGATE,))
 comb(Y_VDD_F, [(41.0, 42.5), (100.7, 42.5)], ends=(X_VDD,))
 label("IBT", X_PORT_LEFT, Y_IBT)
 
+# FILTER CAPACITOR SHIELD
+# The two MIMs share one TopMetal1 top plate, which leaves through a gap in a TopMetal1 ring on
+# VDD. The extraction gives a bare plate edge about 7 fF to the substrate, which divides the supply
+# onto pgate, and the ring takes that edge field to VDD. Metal5 joins the bottom plates under it.
+for x in (2.0, 61.7):
+    mim(x, -9.0, 58)
+rect("TopMetal1", 59.98, -8.98, 61.72, 48.98)
+rect("TopMetal1", X_PGATE - 1.0, 48.5, X_PGATE + 1.0, 54.9)
+via(X_PGATE, Y_PGATE_F, "Metal3", "TopMetal1")
+RING = (0.32, -10.68, 121.38, 50.68)
+rect("Metal5", RING[0] - 2.2, RING[1] - 2.2, RING[2] + 2.2, RING[3] + 2.2)
+for x0, y0, x1, y1 in [(RING[0] - 1.7, RING[1] - 1.7, RING[2] + 1.7, RING[1]),
+                       (RING[0] - 1.7, RING[1], RING[0], RING[3] + 1.7),
+                       (RING[2], RING[1], RING[2] + 1.7, RING[3] + 1.7),
+                       (RING[0], RING[3], X_PGATE - 2.7, RING[3] + 1.7),
+                       (X_PGATE + 2.7, RING[3], RING[2], RING[3] + 1.7)]:
+    rect("TopMetal1", x0, y0, x1, y1)
+for x, y in [(RING[0] - 0.85, RING[1] - 0.85), (RING[2] + 0.85, RING[1] - 0.85),
+             (RING[0] - 0.85, RING[3] + 0.85), (RING[2] + 0.85, RING[3] + 0.85)]:
+    via(x, y, "Metal5", "TopMetal1")
+for x in (42.0, 101.7):
+    via(x, Y_VDD_F, "Metal3", "Metal5")
+
 # PMOS LOAD MIRROR
-# Two rows of 1u/4u units with dummies at both ends; row B is offset so that no two risers share a column
-Y_ROW_A, Y_ROW_B, Y_ROW_C = 60.0, 65.0, 70.0
-Y_GATE_IBT_A, Y_GATE_A = 57.0, 58.2
-Y_VDD, Y_LD_P, Y_IBT_P, Y_VCAS_P = 62.1, 62.9, 63.6, 64.3
-Y_GATE_B, Y_GATE_IBT_B, Y_IBC = 67.3, 68.3, 69.0
-Y_LD, Y_OUT_C, Y_VDD_C = 75.8, 76.6, 77.4
-ROWS = [("DLLLLLLPLLLLLLMD", 2.0, Y_ROW_A, False, {"P": Y_GATE_IBT_A, "L": Y_GATE_A, "M": Y_GATE_A}),
-        ("DLLLLLLLLLLLLLD", 4.2, Y_ROW_B, True, {"L": Y_GATE_B})]
-DRAINS = {"D": Y_VDD, "L": Y_LD_P, "P": Y_IBT_P, "M": Y_VCAS_P}
-rect("NWell", 0.5, Y_ROW_A - 0.31, 95.0, Y_ROW_C + 5.31)
-place("ntap1", 1.0, Y_VDD - 0.5, w="93u", l="1u")
-nets = {Y_VDD: [(1.5, Y_VDD), (93.5, Y_VDD)]}
-for pattern, x0, y, gate_up, gates in ROWS:
+# Three rows of 1u/4u units with a dummy at each end. The reference diode P and the cascode feed M
+# sit either side of the centre unit of the middle row, and the outer rows are offset by a
+# pitch and a half, so the rows share a centre and no two stubs share a column.
+PITCH, X_ROW = 5.5, 4.0
+Y_ROW_1, Y_ROW_2, Y_ROW_3, Y_ROW_C = 55.8, 60.8, 65.8, 70.8
+Y_VDD_1, Y_LD_1, Y_IBT_1, Y_VCAS_1 = (Y_ROW_1 + d for d in (2.1, 2.9, 3.6, 4.3))
+Y_GATE_2, Y_GATE_IBT = Y_ROW_2 + 2.3, Y_ROW_2 + 3.3
+Y_VDD_3, Y_LD_3 = Y_ROW_3 + 2.1, Y_ROW_3 + 2.9
+Y_IBC = Y_ROW_C - 1.0
+Y_LD, Y_OUT_C, Y_VDD_C = (Y_ROW_C + d for d in (5.8, 6.6, 7.4))
+ROWS = [("DLLLLLLLLD", X_ROW + 1.5 * PITCH, Y_ROW_1, False, Y_VDD_1, {"L": Y_LD_1}, {"L": Y_PGATE_F}),
+        ("DLLLLPLMLLLLD", X_ROW, Y_ROW_2, True, Y_VDD_1, {"L": Y_LD_1, "P": Y_IBT_1, "M": Y_VCAS_1},
+         {"L": Y_GATE_2, "M": Y_GATE_2, "P": Y_GATE_IBT}),
+        ("DLLLLLLLLD", X_ROW + 1.5 * PITCH, Y_ROW_3, False, Y_VDD_3, {"L": Y_LD_3}, {"L": Y_GATE_2})]
+nets = {}
+for y_tap in (Y_VDD_1, Y_VDD_3):
+    place("ntap1", X_ROW, y_tap - 0.5, w="71u", l="1u")
+    nets[y_tap] = [(X_ROW + 1.45, y_tap), (X_ROW + 68.35, y_tap)]
+for pattern, x0, y, gate_up, sources, drains, gates in ROWS:
     for k, role in enumerate(pattern):
-        x = x0 + 5.5 * k
+        x = x0 + PITCH * k
         left, right, gate = mos("pmos", x, y, 1, 4, gate_up)
-        nets.setdefault(Y_VDD, []).append(left)
-        nets.setdefault(DRAINS[role], []).append(right)
+        nets[sources].append(left)
+        nets.setdefault(drains.get(role, sources), []).append(right)
         if role == "D":
             sign = 1 if gate_up else -1
             edge = y + 1 if gate_up else y
@@ -154,20 +107,20 @@ for pattern, x0, y, gate_up, gates in ROWS:
 
 # LOAD CASCODE AND ITS DIODE
 for k in range(5):
-    left, right, gate = mos("pmos", 2.0 + 2.5 * k, Y_ROW_C, 5, 1, gate_up=False)
+    left, right, gate = mos("pmos", X_ROW + 2.5 * k, Y_ROW_C, 5, 1, gate_up=False)
     nets.setdefault(Y_LD, []).append(left)
     nets.setdefault(Y_OUT_C, []).append(right)
     nets.setdefault(Y_IBC, []).append(gate)
-left, right, gate = mos("pmos", 16.0, Y_ROW_C, 0.5, 32, gate_up=False)
+left, right, gate = mos("pmos", X_ROW + 14.0, Y_ROW_C, 0.5, 32, gate_up=False)
 nets.setdefault(Y_VDD_C, []).append(left)
 nets[Y_IBC] += [right, gate]
 
-RISERS = {Y_VDD: X_VDD, Y_LD_P: X_LD, Y_IBT_P: X_IBT, Y_VCAS_P: X_VCAS, Y_GATE_A: X_PGATE,
-          Y_GATE_B: X_PGATE, Y_GATE_IBT_A: X_IBT, Y_LD: X_LD, Y_OUT_C: X_OUT, Y_VDD_C: X_VDD,
-          Y_IBC: X_PORT_LEFT}
+RISERS = {Y_VDD_1: X_VDD, Y_VDD_3: X_VDD, Y_VDD_C: X_VDD, Y_LD_1: X_LD, Y_LD_3: X_LD, Y_LD: X_LD,
+          Y_IBT_1: X_IBT, Y_GATE_IBT: X_IBT, Y_VCAS_1: X_VCAS, Y_PGATE_F: X_PGATE, Y_GATE_2: X_PGATE,
+          Y_OUT_C: X_OUT, Y_IBC: X_PORT_LEFT}
 for track, points in nets.items():
     comb(track, points, ends=(RISERS[track],))
-label("VDD", 1.5, Y_VDD)
+label("VDD", X_ROW + 0.5, Y_VDD_1)
 label("IBC", X_PORT_LEFT, Y_IBC)
 
 # NMOS CORE
@@ -271,13 +224,11 @@ rect("Metal5", X_SPINE - 0.3, Y_BASE + 20.2, cf_x - 0.5, Y_BASE + 20.8)
 via(X_SPINE, Y_BASE + 20.5, "Metal2", "Metal5")
 
 # LINKS BETWEEN BLOCKS
-riser(X_VDD, [Y_VDD_F, Y_VDD, Y_VDD_C])
-riser(X_PGATE, [Y_PGATE_F, Y_GATE_A, Y_GATE_B])
-riser(X_IBT, [Y_IBT, Y_GATE_IBT_A, Y_IBT_P])
+riser(X_VDD, [Y_VDD_F, Y_VDD_1, Y_VDD_3, Y_VDD_C])
+riser(X_PGATE, [Y_PGATE_F, Y_GATE_2])
+riser(X_IBT, [Y_IBT, Y_IBT_1, Y_GATE_IBT])
 riser(X_OUT, [Y_OUT_C, Y_OUT])
-riser(X_VCAS, [Y_VCAS_P, Y_VCAS])
-riser(X_LD, [Y_LD_P, Y_LD])
+riser(X_VCAS, [Y_VCAS_1, Y_VCAS])
+riser(X_LD, [Y_LD_1, Y_LD_3, Y_LD])
 
-os.makedirs("build/gds", exist_ok=True)
-top.flatten(True)
-layout.write("build/gds/tia_core.gds")
+drawing.write()

@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(CASES)]
 
 import make_cases  # noqa: E402
 from griplight.measure import (  # noqa: E402
-    agc_mid_figures, bandwidth, channel_figures, step_figures, gain_range, level_at, phase_margin, pulse_amplitudes, read_table,
+    agc_mid_figures, bandwidth, brownout_figures, channel_figures, step_down_figures, step_figures, gain_range, level_at, phase_margin, pulse_amplitudes, read_table,
     settle_pulse, settle_time, supply_power, tia_ac_figures, tia_loop_figures, undershoot, window_mean)
 
 
@@ -175,6 +175,46 @@ def test_step_counts_from_pulse_6():
     assert step["undershoot_db"] == [pytest.approx(20 * np.log10(final / last), abs=1e-9)]
     assert final > 160.5
     assert step["segment_mv"] == [pytest.approx(140, rel=1e-9), pytest.approx(final, rel=1e-9)]
+
+
+@pytest.mark.parametrize("case, first, last", [("release_high", 140, 150), ("release_low", 150, 140)])
+def test_step_down_level_in_both_orders(case, first, last):
+    figures = figures_by_name(step_down_figures(read_table(CASES / case / "pulses.txt")))
+    assert figures["settle_ms"] == [pytest.approx(9.5, abs=1e-9), pytest.approx(13.5, abs=1e-9)]
+    assert figures["level_db"] == [pytest.approx(20 * np.log10(last / first), abs=1e-9)]
+    assert figures["segment_mv"] == [pytest.approx(first, rel=1e-9), pytest.approx(160, rel=1e-9),
+                                     pytest.approx(last, rel=1e-9)]
+
+
+def test_step_down_needs_the_third_segment(nominal_channel):
+    with pytest.raises(ValueError, match="outside the data"):
+        step_down_figures(nominal_channel)
+
+
+@pytest.mark.parametrize("case, holds", [("brownout", [2.0, 1.5]), ("brownout_reversed", [1.5, 2.0])])
+def test_brownout_holds_in_both_orders(case, holds):
+    figures = figures_by_name(brownout_figures(read_table(CASES / case / "pulses.txt")))
+    assert figures["por_hold_ms"] == [pytest.approx(hold, abs=1e-9) for hold in holds]
+    assert figures["settle_ms"] == [pytest.approx(9.3, abs=1e-9), pytest.approx(9.3, abs=1e-9)]
+    assert figures["segment_mv"] == [pytest.approx(150, rel=1e-9), pytest.approx(160, rel=1e-9),
+                                     pytest.approx(155, rel=1e-9)]
+
+
+def test_brownout_without_a_reset_has_no_hold():
+    figures = brownout_figures(read_table(CASES / "brownout_low" / "pulses.txt"))
+    holds = [figure for figure in figures if figure.name == "por_hold_ms"]
+    assert holds[0].value == pytest.approx(2.0, abs=1e-9)
+    assert holds[1].value is None
+    assert holds[1].reason.startswith("POR is low when the supply returns")
+
+
+def test_brownout_needs_a_dip_and_a_reset_vector(nominal_channel):
+    with pytest.raises(ValueError, match="xchan.por"):
+        brownout_figures(nominal_channel)
+    table = read_table(CASES / "brownout" / "pulses.txt")
+    table["v(vdd)"] = np.full_like(table["time"], 1.2)
+    with pytest.raises(ValueError, match="does not dip"):
+        brownout_figures(table)
 
 
 # POWER
@@ -362,6 +402,7 @@ def test_cli_prints_every_figure():
 @pytest.mark.parametrize("bench, case, count, missing", [
     ("channel", "unsettled", 5, "settle_ms"),
     ("agc_mid", "unsettled", 4, "settle_ms"),
+    ("brownout", "brownout_low", 6, "por_hold_ms"),
     ("tia_ac", "flat", 3, "bw_khz"),
     ("tia_loop", "uncrossed", 4, "pm_deg"),
 ])
@@ -374,7 +415,8 @@ def test_cli_figure_without_value_exits_1(bench, case, count, missing):
 
 def test_cli_read_errors_exit_2(tmp_path):
     (tmp_path / "pulses.txt").write_text((CASES / "bad" / "nan.txt").read_text())
-    for bench, directory in (("channel", tmp_path), ("agc_mid", tmp_path), ("step", tmp_path), ("tia_ac", tmp_path),
+    for bench, directory in (("channel", tmp_path), ("agc_mid", tmp_path), ("step", tmp_path), ("step_down", tmp_path),
+                             ("tia_ac", tmp_path),
                              ("channel", CASES / "short_run"), ("step", CASES / "flat"),
                              ("tia_ac", CASES / "inverted"), ("noise", CASES / "nominal")):
         result = run_post(bench, directory)

@@ -19,6 +19,14 @@ END_TIME = 61e-3
 STEP_FIRST = 5
 STEP_SECOND = 20
 STEP_END_TIME = 26e-3
+CREEP_DB = 12.0
+CREEP_PULSES = 4.0
+STEP_DOWN_END_TIME = 91e-3
+DIPS = (25.2e-3, 50.2e-3)
+DIP_LEVELS = (0.6, 0.0)
+DIP_EDGE = 10e-6
+DIP_LENGTH = 100e-6
+BROWNOUT_END_TIME = 76e-3
 
 # AC DESIGN
 ZT_BOTTOM_OHM = 1e6
@@ -43,6 +51,12 @@ def exponential(final, count=30):
 def dip(final, count=30, deepest_first=True):
     deviation = np.zeros(count)
     deviation[:len(DIP_DB)] = DIP_DB if deepest_first else [DIP_DB[0], *DIP_DB[:0:-1]]
+    return final * 10 ** (deviation / 20)
+
+
+def creep(final, count=30):
+    pulses = np.arange(count)
+    deviation = np.where(pulses < 25, -CREEP_DB * np.exp(-pulses / CREEP_PULSES), 0.0)
     return final * 10 ** (deviation / 20)
 
 
@@ -78,8 +92,9 @@ def pulse_train(amplitudes, end_time=END_TIME):
         current_knots += [(spike - 10e-6, IDLE_CURRENT), (spike, IDLE_CURRENT + SPIKE_CURRENT),
                           (spike + 10e-6, IDLE_CURRENT)]
 
-    voltage_knots.append((END_TIME, voltage_knots[-1][1]))
-    current_knots.append((END_TIME, IDLE_CURRENT))
+    last_knot = max(END_TIME, end_time)
+    voltage_knots.append((last_knot, voltage_knots[-1][1]))
+    current_knots.append((last_knot, IDLE_CURRENT))
     voltage_knots.sort()
     current_knots.sort()
 
@@ -90,11 +105,39 @@ def pulse_train(amplitudes, end_time=END_TIME):
     return time, v_diff, current
 
 
-def write_channel(path, first_segment, second_segment, end_time=END_TIME):
-    time, v_diff, current = pulse_train(np.concatenate([first_segment, second_segment]), end_time)
+def write_channel(path, *segments, end_time=END_TIME):
+    time, v_diff, current = pulse_train(np.concatenate(segments), end_time)
     common = 0.6 + 0.05 * np.sin(2 * np.pi * time / 7e-3)
     columns = [time, common + v_diff / 2, common - v_diff / 2, np.full_like(time, VDD), -current]
     write_table(path, "time v(outp) v(outn) v(vdd) i(vdd)", np.column_stack(columns))
+
+
+def write_brownout(path, holds):
+    """Three segments of 25 pulses with a supply dip before the second and third. POR rises in each
+    dip and falls holds[k] after the supply is back at 0.95 VDD; a hold of None leaves it low."""
+    amplitudes = np.concatenate([ringing(150e-3, 25), exponential(160e-3, 25), exponential(155e-3, 25)])
+    time, v_diff, current = pulse_train(amplitudes, BROWNOUT_END_TIME)
+    supply = [(0.0, VDD)]
+    high = [(0.0, 0.0)]
+    for start, level, hold in zip(DIPS, DIP_LEVELS, holds):
+        rise = start + DIP_EDGE + DIP_LENGTH
+        supply += [(start, VDD), (start + DIP_EDGE, level), (rise, level), (rise + DIP_EDGE, VDD)]
+        if hold is not None:
+            returned = rise + DIP_EDGE * (0.95 * VDD - level) / (VDD - level)
+            high += [(start + 2e-6, 0.0), (start + 8e-6, 1.0), (returned + hold - 0.5e-6, 1.0),
+                     (returned + hold + 0.5e-6, 0.0)]
+    supply.append((BROWNOUT_END_TIME, VDD))
+    high.append((BROWNOUT_END_TIME, 0.0))
+
+    grid = np.unique(np.round(np.concatenate([time, [knot[0] for knot in supply + high]]), 12))
+    grid = grid[grid <= BROWNOUT_END_TIME]
+    vdd = np.interp(grid, *zip(*supply))
+    por = np.interp(grid, *zip(*high)) * vdd
+    v_diff = np.interp(grid, time, v_diff)
+    current = np.interp(grid, time, current)
+    common = 0.6 + 0.05 * np.sin(2 * np.pi * grid / 7e-3)
+    columns = [grid, common + v_diff / 2, common - v_diff / 2, vdd, -current, por]
+    write_table(path, "time v(outp) v(outn) v(vdd) i(vdd) v(xchan.por)", np.column_stack(columns))
 
 
 # FREQUENCY RESPONSES
@@ -158,6 +201,13 @@ def main():
     write_channel(HERE / "short_run" / "pulses.txt", ringing(140e-3), exponential(160e-3), end_time=45e-3)
     write_channel(HERE / "step" / "pulses.txt", np.full(STEP_FIRST, 140e-3), exponential(160e-3, STEP_SECOND),
                   end_time=STEP_END_TIME)
+    write_channel(HERE / "release_high" / "pulses.txt", ringing(140e-3), exponential(160e-3), creep(150e-3),
+                  end_time=STEP_DOWN_END_TIME)
+    write_brownout(HERE / "brownout" / "pulses.txt", (2.0e-3, 1.5e-3))
+    write_brownout(HERE / "brownout_reversed" / "pulses.txt", (1.5e-3, 2.0e-3))
+    write_brownout(HERE / "brownout_low" / "pulses.txt", (2.0e-3, None))
+    write_channel(HERE / "release_low" / "pulses.txt", ringing(150e-3), exponential(160e-3), creep(140e-3),
+                  end_time=STEP_DOWN_END_TIME)
 
     write_tia_ac(HERE / "nominal" / "tia_ac.txt", 60e3, 150e3)
     write_tia_ac(HERE / "reversed" / "tia_ac.txt", 150e3, 60e3)

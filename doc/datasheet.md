@@ -123,16 +123,33 @@ stays at its bottom and the amplitude falls with the light. The transistor chann
 in 10.5 ms at 166.7 mV (`make review-agc-point PEAK_CURRENT=1u` on commit c56e686, whose circuits are
 those of 8c7057e).
 
-### Drawn core
+### Drawn blocks
 
 ![tia_core as drawn by layout/tia_core.py](tia_core_layout.png)
 
-tia_core is drawn by layout/tia_core.py from the kit's PCells and covers 18807 um2. M1 and its
-cascode sit inside a substrate guard ring. The PMOS load is 25 unit fingers of 1 um by 4 um in
-two rows, with the reference diode in the middle of the first row, the cascode feed at its end and
-dummies at both ends of each row. Rf is 32 unit bars of
-0.5 um by 14.8 um side by side, each trim switch beside its segment. MT sits beside Rf and Cf is
-one MIM. `signoff run signoff/tia_core.toml` holds its DRC, LVS and extraction.
+tia_core is drawn by layout/tia_core.py from the kit's PCells and covers 19734 um2. M1 and its
+cascode sit inside a substrate guard ring. The PMOS load is 25 unit fingers of 1 um by 4 um in three
+rows, with the reference diode and the cascode feed either side of the centre unit of the middle row
+and dummies at both ends of each row. One n-well on VDD holds the load and the gate filter, at least
+3 um beyond every PMOS, and the filter MIMs' top plate is ringed with TopMetal1 on VDD. Rf is 32 unit
+bars of 0.5 um by 14.8 um side by side, each trim switch beside its segment. MT sits beside Rf and Cf
+is one MIM.
+
+![postamp as drawn by layout/postamp.py](postamp_layout.png)
+
+postamp covers 17974 um2. The input pair is 10 um by 2 um units, interdigitated ABBAABBA with a dummy
+at each end in one n-well tied to the tail, beside the tail mirror's 13 units (a dummy, five tail
+units, the diode, five tail units and a dummy). The degeneration and load resistors are 1 um rhigh
+bars in one row, the loads interleaved, and the baseline filter is 104 bars under four 53 um MIMs.
+
+![output_buffer as drawn by layout/output_buffer.py](output_buffer_layout.png)
+
+output_buffer covers 1387 um2. Both current sources and their diode are 2 um by 8 um units about one
+centroid in an n-well on VDD, and each follower has its own n-well tied to its source.
+
+Each drawn block has its own configuration (signoff/tia_core.toml, signoff/postamp.toml,
+signoff/output_buffer.toml) that holds its DRC, LVS, extraction and one row on the block alone, and
+the channel's benches simulate the extractions.
 
 ## Model
 
@@ -162,10 +179,10 @@ of tia_core that the fit does not use. Its worst Zt error over each setting's ba
 
 - The harmonic distortion misses the specification's stretch limit of -40 dBc by 13 to 16 dB. At
   the gain that 400 nA pulses settle to, MT carries most of the feedback current and swings about
-  37 mV, more than the thermal voltage, so its second harmonic dominates.
-- The supply rejection at 1 kHz is 43.3 dB at slow_cold on the drawn core (stretch limit 40 dB),
-  against 53 to 55 dB on the schematic, because the wiring of the load's filtered gate couples to
-  VSS.
+  37 mV, more than the thermal voltage, so its second harmonic dominates. Three attempts on MT's
+  square term reached -30.6 dBc at best (design failure notes, Model).
+- The power-on reset does not re-arm after a dip of the supply, so after a brown-out the channel
+  resumes without the hold reset, VAGC preset or fast settle.
 - The settled amplitude at 400 nA spreads with mismatch, from 156 to 188 mV over ten samples at tt.
 - At ff, 70 C and 1.32 V with wcs passives the channel settles in 13.5 ms after power-up, the
   longest of any run of the channel bench (`signoff sim review/review.toml channel --corner ff_wcs

@@ -71,6 +71,22 @@ start from leakage of the low-threshold devices, so with the start-up device's g
 reference current still reaches its value, 27 us late at tt. Fix: the project's row startup_time
 (at most 10 us from the start of a 1 us ramp) states the start-up's real job.
 
+**The power-on reset does not re-arm after a supply dip.** After power-up the delay's stack holds
+ramp at VSS. A dip couples ramp below VSS, where the stack's junction clamps it, so on the return xpd
+still sees the whole supply and POR stays low. A bias-only run at tt, slow_cold and fast_hot showed
+POR never rising in a 100 us dip to 0.6 V, and after a dip to 0 V it held for only 0.31 ms at
+fast_hot. Both references keep running at 0.6 V (93 nA at tt in the dip), so the start-up's starved
+flags cannot serve as the detector. We tried a supply detector that compares VDD with a drop of
+rhigh carrying a copy of the rhigh reference (sense = VDD - I R, a ratio of rhigh bars times
+n Ut ln 8), turns a long NMOS off under about 0.85 V, empties the delay through a PMOS across the
+5 pF capacitor and holds POR asserted. In the bias alone it tripped in the 0.6 V dip at every corner
+and POR stayed high 0.75 to 3.6 ms after the return, but with a hysteresis device on gate_a the
+solver stopped with "timestep too small" at gate_a, and in the whole channel the detector left the
+trim search's operating point unsolved (every gmin and source stepping failed, and the trim read
+125 to 134 dBOhm), with the hysteresis moved to a pgate_b copy too. Fix: not found yet. The detector
+stays out of the cell, `make review-brownout` runs the channel's brown-out bench on the present cell,
+and the item is open.
+
 ## TIA core
 
 **Trim switch gate tunnelling.** A 12 um by 2 um switch leaked about 28 nA through its gate at
@@ -100,12 +116,21 @@ filtered gate through 19 MOhm. The rhigh model's body terminal on VSS was one (4
 on VDD), and the load's gate tunnelling, whose current follows the load's gate-drain voltage, was
 the other. Fix: the filter resistor lies in an n-well tied to VDD, and the load has a PMOS cascode
 biased from IBC, which holds its drain to VDD. Rejection is then 53 to 55 dB at the three corners
-on the schematic. On the drawn core it is 43.3 to 45.5 dB, as before the filter, because the gate's
-wiring carries 25 fF to VSS in the extraction, which against the 10 pF filter capacitor lets about
-0.25 % of the supply onto the gate (`signoff sim signoff/griplight.toml psrr --corner tt` reads 43.8
-dB extracted and 54.5 dB with `--schematic`). Shielding that wiring with VDD is left open.
+on the schematic. On the drawn core it was 43.3 to 45.5 dB until the gate's wiring was shielded with
+VDD (see the next note).
 The load's gate area was also cut from 400 to 100 um2 (25 units of 1 um by 4 um), since its 0.9 nA of
 tunnelling at ff, 70 C would drop 17 mV across the filter.
+
+**The drawn core lost 8 dB of supply rejection.** The wiring of the load's filtered gate (pgate) ran
+over the substrate, and the filter MIMs' top-plate edges added their own coupling, 24.7 fF to VSS in
+all. Against the 10 pF filter this divided the supply onto the load's gate, and psrr_db read 43.8,
+43.3 and 45.2 dB at tt, slow_cold and fast_hot on the extraction. Fix: one n-well on VDD holds the
+filter and the whole load, and a TopMetal1 ring on VDD surrounds the joined MIM top plate, so pgate has
+1.2 fF to VSS. psrr_db then reads 51.1, 51.2 and 50.3 dB extracted (52.7 dB at fast_hot on the
+schematic; the last 2.3 dB there is not traced). The n-well shared with the filter also puts every
+load unit at least 6.5 um inside the well, and the reference diode and the cascode feed sit either side
+of the centre unit of the middle row, so no unit of the mirror sits at the well's edge as row A did
+(0.31 um). The core grew from 18807 to 19734 um2.
 
 ## AGC integrator
 
@@ -265,6 +290,21 @@ With these four fixes the slow_cold mismatch run settles the step within 8.5 ms 
 at most 0.06 dB of undershoot (`signoff sim signoff/griplight.toml channel --corner slow_cold
 --samples 10`).
 
+**The release never fired at fast_hot.** The first release path tripped when the held peak fell
+about 47 mV under VREF (a 4:1 pair). After a fall from 400 to 40 nA at fast_hot the pulses were too
+small to open the re-acquisition gate, and leakage held the hold near 113 mV, above the trip, so VAGC
+fell only at the tails' 8 mV/ms and step_down settled in 22.5 ms. Fix: a 2:1 pair, which trips 20 to
+27 mV under VREF. The release then runs from the first periods after the fall, and step_down settles
+in 9.5 ms (tt), 8.5 ms (fast_hot) and 9.5 ms (slow_cold) on the schematic.
+
+**The release lifts the regulated peak at fast_hot.** With the 2:1 trip the hold's dip after each
+re-acquisition, and the droop at fast_hot, reach the trip for part of each period, so the release
+runs briefly in the regulated state. out_pk_mv at fast_hot rose from 142 to 152 mV and agc_ratio from
+1.12 to 1.44 dB (schematic run at fast_hot). A timer that let the release act only after the hold had
+stayed under the trip for about 0.7 ms removed that, but the channel's trim search then found no code
+within 1 dB of 120 dBOhm at fast_hot (every operating point read 121.0 or 118.1 dBOhm), so it was
+taken out. The lift stays, with agc_ratio inside its limit.
+
 ## TIA core layout
 
 **One MIM for xcfil broke MIM.g.** The kit allows at most 5625 um2 of MIM in one device, and the
@@ -310,6 +350,19 @@ off (the planted fault then crashed instead of failing its row). Fix: gmin=1e-13
 options of both configurations, trtol=1 in the pulse runs only, and the trim search now fails the
 run when no code comes within 1 dB of 120 dBOhm, so a wrong state can no longer pass unseen.
 
+**Two crossing runs gave no figure at ff_wcs.** review_integrator held VPK at the clamp for 35 ms,
+and at ff_wcs VAGC was still slewing at the end, so it withheld its figures. track_loop's 10 nA case
+still crept by 3.7 % of its step 100 us after it. Fix: the integrator's climb runs for 80 ms and
+track_loop's response for 400 us, both by count of steps. At ff_wcs review_integrator now reads the
+top at 0.564 V (19 mV under its rail, MT at 68 kOhm) and track_loop 0 % overshoot on both currents.
+
+**The post amplifier's gain bench read 9.7 to 13.4 dB on a fixed reference.** With 100 nA pulled out
+of IBP at every corner the drawn post amplifier's bench read 12.0 dB at tt, 13.4 dB at slow_cold and
+9.7 dB at fast_hot. The degenerated pair holds its gain only while its tail current follows n Ut over
+rhigh, as the bias cell's IBP does. Fix: the bench makes its reference the same way, a voltage that
+follows absolute temperature across an rhigh bar like xra, mirrored out of IBP (100, 68.5 and 168.6
+nA against the bias cell's 97.5, 66 and 171 nA).
+
 ## Model
 
 **The loop map held IN still.** The map first took the pulse at POP - PON from the feedback's own
@@ -320,6 +373,25 @@ settled 400 nA pulses at 0.618 V of VAGC against about 0.59 V on transistors, ra
 worse than a transistor run at the same VAGC. Fix: the map and the distortion figure take TIA_OUT
 from the DC solution of both node equations (static_output). At 1 uA the map now regulates at
 0.670 V, and its distortion at 400 nA peak is within 0.9 dB of the transistors.
+
+**MT's distortion stays at -26 dBc.** At the settled gain for 400 nA MT carries most of the feedback
+current, and the AGC fixes the swing at TIA_OUT near 37 mV peak to peak whatever the light, so the
+second harmonic is about V/(4 Vov). Three attempts ran at tt on the schematic, each with the model's
+distortion row and `make review-distortion` at the VAGC that the model settles 400 nA to:
+
+| Attempt | Model thd_dbc | Transistors HD2, HD3 (dBc) | range_db | bw_khz, both ends | pm_deg, lowest | in_pa_rthz | settle_ms |
+|---|---|---|---|---|---|---|---|
+| None (MT 2 um by 8 um) | -25.76 | -26.73, -48.44 | 30.60 | 59.8, 584.9 | 86.98 | 0.1583 | 2.5, 7.5 |
+| MT as two series units of 4 um by 8 um | -25.70 | -26.64, -48.15 | 31.40 | 60.0, 588.1 | 84.87 | 0.1596 | 2.5, 6.5 |
+| MT of 2 um by 16 um, replicas alike | -30.56 | -31.24, -57.05 | 26.51 | 59.8, 501.6 | 85.90 | 0.1584 | 2.5, 9.5 |
+| MT's gate from FB through 0.15 pF, DC from VAGC through 100 MOhm | -25.89 | -28.67, -52.72 | 30.31 | 60.1, 577.5 | 85.95 | 0.1584 | 2.5, 5.5 |
+
+- Series units with one gate are one longer device, so the square term does not move.
+- Halving MT's W/L doubles its overdrive at the settled gain and takes 5 dB off HD2, at 4 dB of gain
+  range at tt and more at slow_cold, where the top of VAGC would need more than the supply.
+- The bootstrap's time constant (about 40 us) is too short for a 1 kHz sine, so only a quarter of the
+  gate drive arrives; the static model does not cover it. A time constant of 1 ms needs gigaohms.
+None reaches -40 dBc, so MT stays at 2 um by 8 um and the stretch row stays open.
 
 ## Open
 
@@ -334,15 +406,8 @@ from the DC solution of both node equations (static_output). At 1 uA the map now
   of the pulse to re-acquire the peak, and it stops short of it by an amount that its current and
   the pulse's droop set, so the regulated peak spreads with mismatch. out_pk_mv spans 156 to 188 mV
   at tt and 167 to 199 mV at slow_cold over the ten samples (limit 212 mV).
-- **Two benches at ff_wcs.** review_integrator found VAGC still slewing at the end of its 35 ms
-  clamp window with the 19 nS integrator, so it withheld its figures. track_loop's 10 nA case was
-  still creeping by 3.7 % of its 1.8 mV step over the last 20 us of its window, with no overshoot,
-  after the detector's pairs went to 200 nA. At ss_bcs review_integrator now runs (it had stopped
-  with "timestep too small" at the bias cell's gate_a). The channel at ff_wcs regulates, with an
-  agc_ratio of 1.51 dB.
-- **Supply rejection of the drawn core.** The filtered load gate's wiring has 25 fF to VSS, which
-  holds the supply rejection at 43.3 to 45.5 dB against 53 to 55 dB on the schematic. Shielding the
-  gate's wiring with VDD would recover it.
+- **Power-on reset after a supply dip.** See the bias notes: the reset does not re-arm, and the
+  supply detector tried so far broke the channel's operating point.
 - **Droop at fast_hot.** The idle stacks on the hold (the reset, four clamp stacks and the
   re-acquisition stack) leak at ff, 70 C, and the hold droops 41 mV a period where the bleed alone
   gives 16 mV. The regulated peak rises with it, to 142 mV at 400 nA against 128 mV before the
