@@ -318,9 +318,11 @@ figures of each row in the README's table.
        the held peak sits under about 0.83 VREF (a 2:1 pair). A trip at half of VREF never fired at
        fast_hot (see the design failure notes).
      - step_down (40, 400 and 40 nA, 30 pulses each) at the three corners in CI, with the rows
-       agc_release_settle and agc_release_level. Schematic: 6.5 and 9.5 ms, -0.06 dB (tt, on the
-       first 2:1 cut); the final cells' figures are in the sign-off run. ``make review-release``
-       runs the same bench at ff, 0 C, 1.08 V.
+       agc_release_settle and agc_release_level. On the schematic of the other blocks with the
+       earlier drawing of the core, the rise and the fall settled in 6.5 and 9.5 ms (tt), 7.5 and
+       8.5 ms (fast_hot) and 8.5 and 9.5 ms (slow_cold), and the last segment ended within 0.06 dB
+       of the first. The sign-off run gives the extracted figures. ``make review-release`` runs the
+       same bench at ff, 0 C, 1.08 V.
    * - R17
      - The stretch row distortion had no design attempt (-25.8 dBc at tt against -40 dBc).
      - The one row of the specification still missed.

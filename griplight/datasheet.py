@@ -82,7 +82,8 @@ def read_values(run):
 
 
 def netlist(run, row):
-    """What was simulated for the row: the model, the extracted core or the schematics."""
+    """What was simulated for the row: the model, the drawn blocks that the deck holds as their
+    extraction, or the schematics."""
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model, fitted to the extracted core"
@@ -91,9 +92,11 @@ def netlist(run, row):
         raise ValueError(f"no run folder of bench {bench} under {run}")
     deck = folders[0].read_text(errors="replace")
     cells = (folders[0].parent / "cells.spice").read_text(errors="replace")
-    holds_core = re.search(r"^x\S*\s.*\btia_core\s*$", deck, re.MULTILINE | re.IGNORECASE)
-    if holds_core and re.search(r"^\* tia_core, extracted", cells, re.MULTILINE):
-        return "extracted core"
+    drawn = re.findall(r"^\* (\w+), extracted", cells, re.MULTILINE)
+    held = [block for block in drawn
+            if re.search(rf"^x\S*\s.*\b{block}\s*$", deck, re.MULTILINE | re.IGNORECASE)]
+    if held:
+        return "extracted " + ", ".join(held)
     return "schematic"
 
 

@@ -32,10 +32,21 @@ def test_table_of_the_case():
     rows = [ZT, BANDWIDTH, STARTUP, NOISE]
     text = datasheet.table(CASE, rows, datasheet.read_values(CASE))
     lines = text.splitlines()
-    assert lines[2] == "| zt_max | 117 to 123 | dBohm | 120.2 | 120.4 | 118.9 |  | extracted core |"
-    assert lines[3] == "| bandwidth | at least 40 | kHz | 59.5 | 52.5 |  |  | extracted core |"
+    assert lines[2] == "| zt_max | 117 to 123 | dBohm | 120.2 | 120.4 | 118.9 |  | extracted tia_core |"
+    assert lines[3] == "| bandwidth | at least 40 | kHz | 59.5 | 52.5 |  |  | extracted tia_core |"
     assert lines[4] == "| startup | at least 10 | nA | 97.4 |  |  |  | schematic |"
     assert lines[5].endswith("| not measured |")
+
+
+def test_netlist_names_every_drawn_block_the_deck_holds(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    folder = tmp_path / "run" / "spec" / "tia_ac" / "tt"
+    cells = folder / "cells.spice"
+    cells.write_text(cells.read_text() + "* postamp, extracted by Magic\n* output_buffer, extracted by Magic\n")
+    deck = folder / "run.sp"
+    deck.write_text(deck.read_text() + "xpost vdd 0 out ref pop pon porl ibp postamp\n")
+    assert datasheet.netlist(tmp_path / "run", ZT) == "extracted tia_core, postamp"
+    assert datasheet.netlist(tmp_path / "run", STARTUP) == "schematic"
 
 
 def test_missing_run_fails(tmp_path):

@@ -61,10 +61,11 @@ the device. `cells/channel.sp` wires them.
 The table below is written by `python3 -m griplight.datasheet` from the spec table of the whole
 sign-off run named in it, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs
 passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives), with ten fixed-seed mismatch samples at
-tt, or at slow_cold where a row says so. Every bench that holds tia_core simulates its extraction
-from build/gds/tia_core.gds (capacitance only), and the other blocks are their schematics with
-estimated wire loads. signoff's own table labels every row of this configuration "schematic"; the
-netlist column says what was simulated, read from each bench's deck and cells.
+tt, or at slow_cold where a row says so. Every bench that holds a drawn block (tia_core, postamp,
+output_buffer) simulates its extraction from build/gds/BLOCK.gds (capacitance only), and the other
+blocks are their schematics with estimated wire loads. signoff's own table labels every row of this
+configuration "schematic"; the netlist column says what was simulated, read from each bench's deck
+and cells.
 
 <!-- results table: written by python3 -m griplight.datasheet -->
 Figures of `signoff run signoff/griplight.toml` on commit 8c7057e. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
