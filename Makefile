@@ -102,7 +102,7 @@ review-trim-70c: $(SETUP) $(DRAWN_GDS)
 review-agc-mid: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) agc_mid --corner fast_cold_low
 
-# The release where the loop gain from pulse to pulse is highest.
+# A fall of light where the loop gain from pulse to pulse is highest.
 review-release: $(SETUP) $(DRAWN_GDS)
 	signoff sim $(REVIEW) step_down --corner fast_cold_low --samples 0
 

@@ -43,8 +43,8 @@ xmt mtd2 vagc mts 0 sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 vrefs vrefs 0 pwl(0 {vref} 15m {vref} 15.01m 0.3 18m 0.3 18.01m {vref})
 rref vrefs vref 10k
 * The climb to the top holds VPK at the clamp from 19 to 99 ms, because at ff_wcs the integrator was
-* still slewing at the end of a 35 ms window. The error of -30 mV reads the linear down slope, just
-* above the release trip, and VPK at zero reads the release.
+* still slewing at the end of a 35 ms window. The error of -30 mV reads the linear down slope, and
+* VPK at zero the down path at full error.
 .param top_end=99m
 vpks vpks 0 pwl(0 0 1m 0 1.01m {0.8*vref} 4m {0.8*vref} 4.01m {vref} 7m {vref}
 + 7.01m {1.2*vref} 10m {1.2*vref} 10.01m 0 11m 0 11.01m {1.3*vref} 14m {1.3*vref}
@@ -129,7 +129,7 @@ let slope_120_mv_ms = (s12b - s12a)*1e3/2
 let slope_130_mv_ms = (s13b - s13a)*1e3/2
 let slope_vref300_mv_ms = (s45b - s45a)*1e3/2
 let slope_down_mv_ms = (sdnb - sdna)*1e3/2
-let slope_release_mv_ms = (srlb - srla)*1e3
+let slope_full_down_mv_ms = (srlb - srla)*1e3
 
 if $failed = 0
   echo "vagc_bottom_v = $&vagc_bottom_v"
@@ -145,7 +145,7 @@ if $failed = 0
   echo "slope_130_mv_ms = $&slope_130_mv_ms"
   echo "slope_vref300_mv_ms = $&slope_vref300_mv_ms"
   echo "slope_down_mv_ms = $&slope_down_mv_ms"
-  echo "slope_release_mv_ms = $&slope_release_mv_ms"
+  echo "slope_full_down_mv_ms = $&slope_full_down_mv_ms"
   echo "supply_na = $&supply_na"
   echo "iba_na = $&iba_na"
 end

@@ -113,24 +113,6 @@ xattack_dump VDD VREF IATK VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd
 xattack_diode attack_gate attack_gate VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xattack_out VAGC attack_gate VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; 1:1, narrow so its leakage into VAGC stays near 30 pA at ff 70 C
 
-* RELEASE PATH
-* After a fall in light only the transconductor's nA tails pull VAGC down, 4 to 8 mV/ms at fast_hot.
-* While the held peak sits under about 0.83 VREF the release steers 2 nA of the sink reference into
-* the down path's input, which mirrors it into VAGC and stops at the bottom rail. 2 nA moves VAGC by
-* 28 mV a period, about 4 dB of gain where the loop is steepest (ff, 0 C), so one period of release
-* cannot carry the pulses past the attack trip. The trip sits this high because at fast_hot leakage
-* holds the hold near 113 mV once the pulses are too small to open the re-acquisition gate; a trip at
-* half of VREF never fired there.
-xrel_tail rel_tail IBA VDD VDD sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; 10 nA, like the attack comparator
-xrel_pk release_on VPK rel_tail rel_tail sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xrel_ref rel_diode VREF rel_tail rel_tail sg13_lv_pmos w=2u l=4u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u    ; 2:1, trips n Ut ln 2, 20 to 27 mV under VREF
-xrel_diode rel_diode rel_diode VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xrel_out release_on rel_diode VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xrelease_sink1 release_src sink_low VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u    ; two 1 nA units of the sink reference
-xrelease_sink2 release_src sink_low VSS VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xrelease_steer down_src release_on release_src VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; into the down path while release_on is high
-xrelease_dump VDD VREF release_src VSS sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; VREF sits in the swing of release_on, as for the attack
-
 * INTEGRATOR AND PRESET
 xcint VAGC VSS cap_cmim w=219u l=219u    ; 72 pF, tau 3.8 ms with 19 nS, for the loop gain from pulse to pulse at ff, 0 C
 xpor_inv_p por_b POR VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -142,6 +124,4 @@ xpreset_follow preset down_low VAGC VSS sg13_lv_nmos w=0.5u l=32u as=0.15p ad=0.
 xw1 VAGC VSS cparasitic c=30f
 xw2 VPK VSS cparasitic c=10f
 xw3 attack_gate VSS cparasitic c=5f
-xw4 release_on VSS cparasitic c=3f
-xw5 release_src VSS cparasitic c=2f
 .ends

@@ -321,8 +321,9 @@ figures of each row in the README's table.
        agc_release_settle and agc_release_level. On the schematic of the other blocks with the
        earlier drawing of the core, the rise and the fall settled in 6.5 and 9.5 ms (tt), 7.5 and
        8.5 ms (fast_hot) and 8.5 and 9.5 ms (slow_cold), and the last segment ended within 0.06 dB
-       of the first. The sign-off run gives the extracted figures. ``make review-release`` runs the
-       same bench at ff, 0 C, 1.08 V.
+       of the first. The sign-off run gives the extracted figures. ``make review-release`` (ff, 0 C,
+       1.08 V, where the loop gain from pulse to pulse is highest) settled in 5.5 and 6.5 ms with the
+       last segment 0.07 dB under the first and no alternation, on the same cells.
    * - R17
      - The stretch row distortion had no design attempt (-25.8 dBc at tt against -40 dBc).
      - The one row of the specification still missed.
