@@ -314,16 +314,16 @@ figures of each row in the README's table.
        at slow_cold, and at fast_hot the pulses still rose at the end of the run, because only the
        transconductor's nA tails pulled VAGC down.
      - Margin; beyond 20 ms at fast_hot.
-     - A release path in agc_integrator steers 2 nA of the sink reference into the down path while
-       the held peak sits under about 0.83 VREF (a 2:1 pair). A trip at half of VREF never fired at
-       fast_hot (see the design failure notes).
-     - step_down (40, 400 and 40 nA, 30 pulses each) at the three corners in CI, with the rows
-       agc_release_settle and agc_release_level. On the schematic of the other blocks with the
-       earlier drawing of the core, the rise and the fall settled in 6.5 and 9.5 ms (tt), 7.5 and
-       8.5 ms (fast_hot) and 8.5 and 9.5 ms (slow_cold), and the last segment ended within 0.06 dB
-       of the first. The sign-off run gives the extracted figures. ``make review-release`` (ff, 0 C,
-       1.08 V, where the loop gain from pulse to pulse is highest) settled in 5.5 and 6.5 ms with the
-       last segment 0.07 dB under the first and no alternation, on the same cells.
+     - Open. A release path that steered 2 nA into the down path while the held peak sat under about
+       0.83 VREF settled the fall within 9.5 ms at every corner, but it limit-cycled in a slow_cold
+       mismatch sample, so it is out of the cell; the next attempt triggers on the pulse itself
+       (design failure notes, AGC loop).
+     - step_down (40, 400 and 40 nA, 30 pulses each) in review/review.toml and ``make
+       review-release``. With the release path, on the schematic of the other blocks: the rise and
+       the fall settled in 6.5 and 9.5 ms (tt), 7.5 and 8.5 ms (fast_hot), 8.5 and 9.5 ms
+       (slow_cold) and 5.5 and 6.5 ms (ff, 0 C, 1.08 V), the last segment within 0.07 dB of the
+       first. The sign-off run of commit 38b6ea9 then failed agc_settle_mismatch in slow_cold sample
+       10. The rows agc_release_settle and agc_release_level come back with the release.
    * - R17
      - The stretch row distortion had no design attempt (-25.8 dBc at tt against -40 dBc).
      - The one row of the specification still missed.
@@ -362,8 +362,8 @@ figures of each row in the README's table.
      - agc_ratio at the hot corners takes the whole spread of the regulated peak, about 2.3 and 2.7 dB
        for a ten-sample worst at fast_hot and ff_wcs.
      - Margin.
-     - Not run yet. The release adds to it: agc_ratio at fast_hot rose from 1.12 to 1.44 dB
-       (schematic), since the release acts briefly in each regulated period there.
+     - Not run yet. The release path tried for R16 added to it (agc_ratio at fast_hot 1.44 dB
+       against 1.12 dB, schematic).
      - To be recorded by the channel's ten samples at fast_hot and ``make review-channel-skew``.
    * - R28
      - Row A of the drawn PMOS load, with the reference diode and the cascode feed, started 0.31 um

@@ -294,8 +294,8 @@ at most 0.06 dB of undershoot (`signoff sim signoff/griplight.toml channel --cor
 about 47 mV under VREF (a 4:1 pair). After a fall from 400 to 40 nA at fast_hot the pulses were too
 small to open the re-acquisition gate, and leakage held the hold near 113 mV, above the trip, so VAGC
 fell only at the tails' 8 mV/ms and step_down settled in 22.5 ms. Fix: a 2:1 pair, which trips 20 to
-27 mV under VREF. The release then runs from the first periods after the fall, and step_down settles
-in 9.5 ms (tt), 8.5 ms (fast_hot) and 9.5 ms (slow_cold) on the schematic.
+27 mV under VREF. The release then ran from the first periods after the fall, and step_down settled
+in 9.5 ms (tt), 8.5 ms (fast_hot), 9.5 ms (slow_cold) and 6.5 ms (ff, 0 C, 1.08 V) on the schematic.
 
 **The release lifts the regulated peak at fast_hot.** With the 2:1 trip the hold's dip after each
 re-acquisition, and the droop at fast_hot, reach the trip for part of each period, so the release
@@ -303,7 +303,19 @@ runs briefly in the regulated state. out_pk_mv at fast_hot rose from 142 to 152 
 1.12 to 1.44 dB (schematic run at fast_hot). A timer that let the release act only after the hold had
 stayed under the trip for about 0.7 ms removed that, but the channel's trim search then found no code
 within 1 dB of 120 dBOhm at fast_hot (every operating point read 121.0 or 118.1 dBOhm), so it was
-taken out. The lift stays, with agc_ratio inside its limit.
+taken out.
+
+**The release limit-cycled in a slow_cold mismatch sample.** In the sign-off run of commit 38b6ea9,
+slow_cold sample 10 never settled after the step: the pulses ran 161, 146 and 279 mV in a cycle of
+three periods. After a pulse of 146 mV the charge path left the hold at 113 mV, under the 2:1 trip,
+for the whole period, so the release took about 28 mV off VAGC, the next pulse doubled to 279 mV and
+the clamp and the attack took the gain back. The model's AGC block run at slow_cold also stopped in
+the same run (no integrator capacitance in its log), which failed model_agreement and model_bandwidth
+there. The trip on the held peak cannot tell a small pulse from a re-acquisition that stopped short,
+at slow_cold, nor from leakage holding the hold up, at fast_hot. The release path is out of the cell
+again, and a trigger on the pulse itself (the re-acquisition gate not opening for a period) is the
+next attempt. step_down stays as a review bench (`make review-release`, and `signoff sim
+review/review.toml step_down`).
 
 ## TIA core layout
 
