@@ -36,39 +36,41 @@ passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 ## Results
 
 <!-- results table: written by python3 -m griplight.datasheet -->
-Figures of `signoff run signoff/griplight.toml` on commit 8c7057e. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
+Figures of `signoff run signoff/griplight.toml` on commit 60015a8. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Mismatch, worst sample | Netlist |
 |---|---|---|---|---|---|---|---|
-| zt_max | 117 to 123 | dBohm | 120.2 | 120.4 | 118.9 |  | extracted core |
-| gain_range | at least 20 | dB | 30.56 | 32.82 | 27.03 |  | extracted core |
-| bandwidth | at least 40 | kHz | 59.53 | 52.54 | 75.03 |  | extracted core |
-| phase_margin | at least 45 | deg | 86.76 | 87.09 | 87.41 |  | extracted core |
-| input_noise | at most 1 | pA/rtHz | 0.1572 | 0.1458 | 0.1935 |  | extracted core |
-| function_typical | 106 to 212 | mV | 164.4 |  |  |  | extracted core |
-| function | 106 to 212 | mV | 164.4 | 176.9 | 142 |  | extracted core |
-| function_mismatch | 106 to 212 | mV |  |  |  | 187.9 (tt sample 9) | extracted core |
-| agc_ratio | -3 to 3 | dB | 0.4627 | 0.7645 | 1.116 |  | extracted core |
-| agc_ratio_mismatch | -3 to 3 | dB |  |  |  | 1.653 (tt sample 9) | extracted core |
-| agc_settle | at most 20 | ms | 6.5 | 8.5 | 8.5 |  | extracted core |
-| power | at most 12 | uW | 7.407 |  |  |  | extracted core |
+| zt_max | 117 to 123 | dBohm | 120.2 | 120.4 | 118.9 |  | extracted postamp, tia_core |
+| gain_range | at least 20 | dB | 30.56 | 32.82 | 27.03 |  | extracted postamp, tia_core |
+| bandwidth | at least 40 | kHz | 59.53 | 52.53 | 75.03 |  | extracted postamp, tia_core |
+| phase_margin | at least 45 | deg | 86.89 | 87.24 | 87.5 |  | extracted postamp, tia_core |
+| input_noise | at most 1 | pA/rtHz | 0.1571 | 0.1457 | 0.1935 |  | extracted postamp, tia_core |
+| function_typical | 106 to 212 | mV | 163.6 |  |  |  | extracted tia_core, postamp, output_buffer |
+| function | 106 to 212 | mV | 163.6 | 176 | 140.6 |  | extracted tia_core, postamp, output_buffer |
+| function_mismatch | 106 to 212 | mV |  |  |  | 138.7 (tt sample 7) | extracted tia_core, postamp, output_buffer |
+| agc_ratio | -3 to 3 | dB | 0.4145 | 0.7143 | 1.05 |  | extracted tia_core, postamp, output_buffer |
+| agc_ratio_mismatch | -3 to 3 | dB |  |  |  | 1.055 (tt sample 8) | extracted tia_core, postamp, output_buffer |
+| agc_settle | at most 20 | ms | 6.5 | 8.5 | 8.5 |  | extracted tia_core, postamp, output_buffer |
+| power | at most 12 | uW | 7.407 |  |  |  | extracted tia_core, postamp, output_buffer |
 | startup | at least 10 | nA | 97.45 | 65.95 | 125.3 |  | schematic |
-| model_agreement | at most 1 | dB | 0.3535 | 0.4846 | 0.2192 |  | model, fitted to the extracted core |
-| distortion (stretch) | at most -40 | dBc | -25.76 | -23.85 | -26.87 |  | model, fitted to the extracted core |
-| supply_rejection (stretch) | at least 40 | dB | 43.81 | 43.35 | 45.16 |  | extracted core |
-| agc_mid_settle | at most 20 | ms | 8.5 | 11.5 | 12.5 |  | extracted core |
-| agc_undershoot | at most 3 | dB | 9.194e-05 | 8.84e-05 | 0.0002297 |  | extracted core |
-| agc_undershoot_mismatch | at most 3 | dB |  |  |  | 0.05952 (slow_cold sample 9) | extracted core |
-| agc_settle_mismatch | at most 20 | ms |  |  |  | 8.5 (slow_cold sample 4) | extracted core |
+| model_agreement | at most 1 | dB | 0.3583 | 0.4855 | 0.2201 |  | model, fitted to the extracted core |
+| distortion (stretch) | at most -40 | dBc | -25.78 | -23.86 | -26.89 |  | model, fitted to the extracted core |
+| supply_rejection (stretch) | at least 40 | dB | 51.98 | 51.82 | 51.33 |  | extracted tia_core, postamp, output_buffer |
+| agc_mid_settle | at most 20 | ms | 8.5 | 11.5 | 12.5 |  | extracted tia_core, postamp, output_buffer |
+| psrr_extracted | at least 50 | dB | 51.98 | 51.82 | 51.33 |  | extracted tia_core, postamp, output_buffer |
+| agc_undershoot | at most 3 | dB | 9.58e-05 | 0.0001731 | 0.0003883 |  | extracted tia_core, postamp, output_buffer |
+| agc_undershoot_mismatch | at most 3 | dB |  |  |  | 0.9924 (slow_cold sample 10) | extracted tia_core, postamp, output_buffer |
+| agc_settle_mismatch | at most 20 | ms |  |  |  | 16.5 (slow_cold sample 7) | extracted tia_core, postamp, output_buffer |
 | startup_time | at most 10 | us | 1.456 | 5.374 | 0.8443 |  | schematic |
-| bottom_loop_stability | at most 23 | % | 0.1655 | 0.07597 | 0.1859 |  | extracted core |
-| track_loop_stability | at most 23 | % | 0.005242 | 0.01983 | 0.8949 |  | schematic |
-| clamp_loop_stability | at most 23 | % | 0.01143 | 0.01147 | 0.02481 |  | schematic |
-| model_bandwidth | at least 40 | kHz | 59.42 | 52.5 | 74.51 |  | model, fitted to the extracted core |
+| bottom_loop_stability | at most 23 | % | 0.1655 | 0.07597 | 0.1859 |  | extracted tia_core, postamp |
+| track_loop_stability | at most 23 | % | 0 | 0 | 0.005253 |  | extracted postamp |
+| clamp_loop_stability | at most 23 | % | 0.01148 | 0 | 0.01252 |  | extracted postamp |
+| model_bandwidth | at least 40 | kHz | 59.46 | 52.54 | 74.53 |  | model, fitted to the extracted core |
 <!-- end of results table -->
 
-The run ended SIGNOFF PASS, and `signoff run signoff/tia_core.toml` in the same CI run ended SIGNOFF
-PASS on the drawn core's DRC, LVS, extraction and its own row. The stretch row distortion is missed
+The run ended SIGNOFF PASS (the clean-clone CI run of commit 60015a8), and in the same CI run
+`signoff run` ended SIGNOFF PASS on signoff/tia_core.toml, signoff/postamp.toml and
+signoff/output_buffer.toml, each on its drawn block's DRC, LVS, extraction and own row. The stretch row distortion is missed
 and gates nothing (Known limits). Supply rejection, the other stretch row, is met. The three planted
 faults of the channel (Cf of 25 pF, caught by bandwidth and by model_bandwidth, and the start-up
 device's gate on VSS, caught by startup_time) were caught in the same run.
