@@ -348,7 +348,8 @@ figures of each row in the README's table.
      - track_loop's response runs 400 us after the step and review_integrator's climb 80 ms, by
        count of steps.
      - At ff_wcs (schematic): track_loop 0 % overshoot on both currents; review_integrator reads
-       VAGC from 0.223 to 0.564 V, MT at 68 kOhm at the top, 19 mV under its rail.
+       VAGC from 0.223 to 0.564 V, MT at 68 kOhm at the top, 19 mV under its rail (run while the
+       cell still held the release path tried for R16, which does not act at the rails).
    * - R25
      - After a dip of the supply the power-on reset does not re-arm: the delay's ramp is clamped
        below VSS and xpd never trips again.

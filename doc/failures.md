@@ -367,6 +367,8 @@ and at ff_wcs VAGC was still slewing at the end, so it withheld its figures. tra
 still crept by 3.7 % of its step 100 us after it. Fix: the integrator's climb runs for 80 ms and
 track_loop's response for 400 us, both by count of steps. At ff_wcs review_integrator now reads the
 top at 0.564 V (19 mV under its rail, MT at 68 kOhm) and track_loop 0 % overshoot on both currents.
+The review_integrator run was made while the cell still held a release path, which does not act at
+the rails; its slope figures from that run are not quoted.
 
 **The post amplifier's gain bench read 9.7 to 13.4 dB on a fixed reference.** With 100 nA pulled out
 of IBP at every corner the drawn post amplifier's bench read 12.0 dB at tt, 13.4 dB at slow_cold and
