@@ -27,10 +27,17 @@ vtrim3 trim3_source 0 dc {code3*vdd} pwl(0 0 10u {code3*vdd})
 vtrim2 trim2_source 0 dc {code2*vdd} pwl(0 0 10u {code2*vdd})
 vtrim1 trim1_source 0 dc {code1*vdd} pwl(0 0 10u {code1*vdd})
 vtrim0 trim0_source 0 dc {code0*vdd} pwl(0 0 10u {code0*vdd})
-rtrim3 trim3_source trim3 1k
-rtrim2 trim2_source trim2 1k
-rtrim1 trim1_source trim1 1k
-rtrim0 trim0_source trim0 1k
+* With trim_vdd = 1 a high input is tied to vdd through 1 kOhm, as a register output on the channel's
+* supply drives it, and carries the supply's AC; a low input stays on its quiet source at VSS.
+.param trim_vdd=0
+rtrim3 trim3_source trim3 {code3 * trim_vdd > 0.5 ? 1e15 : 1k}
+rtrim2 trim2_source trim2 {code2 * trim_vdd > 0.5 ? 1e15 : 1k}
+rtrim1 trim1_source trim1 {code1 * trim_vdd > 0.5 ? 1e15 : 1k}
+rtrim0 trim0_source trim0 {code0 * trim_vdd > 0.5 ? 1e15 : 1k}
+rtrim3_vdd vdd trim3 {code3 * trim_vdd > 0.5 ? 1k : 1e15}
+rtrim2_vdd vdd trim2 {code2 * trim_vdd > 0.5 ? 1k : 1e15}
+rtrim1_vdd vdd trim1 {code1 * trim_vdd > 0.5 ? 1k : 1e15}
+rtrim0_vdd vdd trim0 {code0 * trim_vdd > 0.5 ? 1k : 1e15}
 
 * ADC SAMPLING CAPACITORS
 cadcp outp 0 2p
