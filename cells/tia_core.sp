@@ -28,15 +28,18 @@ xcv vcas VSS cap_cmim w=10u l=10u                                               
 * FEEDBACK RESISTOR, TRIMMED
 * Every segment is a whole number of unit bars, 0.5 um by 14.8 um, drawn side by side. The kit's rhigh
 * model reads 1360 ohm/sq on w - 0.08 um, so a unit is 35 squares.
-xrb FB r3 VSS rhigh w=0.5u l=251.6u b=0               ; 17 units, so code 15 reads under 120 dBOhm at wcs and 27 C
-xr3 r3 r2 VSS rhigh w=0.5u l=118.4u b=0               ; 8 units, so code 0 reads over 120 dBOhm at bcs and 27 C
-xr2 r2 r1 VSS rhigh w=0.5u l=59.2u b=0                ; 4 units
-xr1 r1 r0 VSS rhigh w=0.5u l=29.6u b=0                ; 2 units
-xr0 r0 IN VSS rhigh w=0.5u l=14.8u b=0                ; one unit, a 0.35 dB step at tt
-xs3 r3 TRIM3 r2 VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u     ; bypass, 1.2 kOhm at slow_cold; 2 um2 of gate keeps tunnelling under 3 nA at fast_hot
-xs2 r2 TRIM2 r1 VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xs1 r1 TRIM1 r0 VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xs0 r0 TRIM0 IN VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* The switched segments sit at the FB end, smallest first. A switch that is on passes gate tunnelling
+* current that follows VDD, and that current leaves through the unbypassed Rf between the switch and
+* FB, so the order keeps that resistance to at most seven units instead of 17 to 31.
+xr0 FB r0 VSS rhigh w=0.5u l=14.8u b=0                ; one unit, a 0.35 dB step at tt
+xr1 r0 r1 VSS rhigh w=0.5u l=29.6u b=0                ; 2 units
+xr2 r1 r2 VSS rhigh w=0.5u l=59.2u b=0                ; 4 units
+xr3 r2 r3 VSS rhigh w=0.5u l=118.4u b=0               ; 8 units, so code 0 reads over 120 dBOhm at bcs and 27 C
+xrb r3 IN VSS rhigh w=0.5u l=251.6u b=0               ; 17 units, so code 15 reads under 120 dBOhm at wcs and 27 C
+xs0 FB TRIM0 r0 VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u     ; bypass, 1.2 kOhm at slow_cold; 2 um2 of gate keeps tunnelling under 3 nA at fast_hot
+xs1 r0 TRIM1 r1 VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xs2 r1 TRIM2 r2 VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xs3 r2 TRIM3 r3 VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * GAIN CONTROL AND FEEDBACK CAPACITOR
 xmt FB VAGC IN VSS sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u    ; 50 to 70 kOhm at VAGC 0.85 to 0.90 V at slow_cold even with IN at 0.40 V

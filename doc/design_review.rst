@@ -373,3 +373,9 @@ figures of each row in the README's table.
      - The load is three rows with dummies at each end, the diode and the cascode feed either side
        of the centre unit of the middle row, and every unit at least 6.5 um inside the well.
      - signoff/tia_core.toml (drc, lvs, core_zt_max) and the channel's rows on the extracted core.
+   * - S1
+     - A high TRIM input driven from VDD: psrr read 28.5 dB at fast_hot, since the on switch's
+       gate current carried VDD through Rf.
+     - Stretch row missed.
+     - Switched segments moved to FB's end.
+     - psrr_trim_vdd at three corners in CI.

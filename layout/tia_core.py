@@ -175,11 +175,12 @@ via(-8.0, Y_BASE + 21.5, "Metal3", "TopMetal1")
 wire_v(-8.0, Y_VCAS, Y_BASE + 21.5, "Metal3", 0.3)
 
 # FEEDBACK RESISTOR
-# Rf is 32 unit bars in series (xrb 17, xr3 8, xr2 4, xr1 2, xr0 1), entered from FB at the top of bar 0
+# Rf is 32 unit bars in series (xrb 17, xr3 8, xr2 4, xr1 2, xr0 1), entered from IN at the top of bar 0
+# and from FB at the top of bar 31, so the trim switches sit at the FB end
 X_RF, Y_RF = 30.0, Y_BASE + 12.0
-fb_head, rf_heads = bars(X_RF, Y_RF, 32, 14.8)
+in_head, rf_heads = bars(X_RF, Y_RF, 32, 14.8)
 taps = [rf_heads[16], rf_heads[24], rf_heads[28], rf_heads[30]]
-in_head = rf_heads[31]
+fb_head = rf_heads[31]
 
 # TRIM SWITCHES
 switches = [mos("nmos", X_RF + x, Y_BASE + 3.5, 4, 0.5, gate_up=False) for x in (14.0, 15.8, 17.6, 20.5)]
@@ -196,8 +197,15 @@ for k, (track, switch) in enumerate(zip(Y_TRIM, switches)):
     comb(track, [switch[2]], ends=(X_PORT_RIGHT,))
     label(f"TRIM{3 - k}", X_PORT_RIGHT, track)
 
+# xs0 leaves to FB on its own track, beside the spine
+X_FB_DROP, Y_S0 = X_RF + 27.0, Y_BASE + 7.4
+comb(Y_S0, [switches[3][1]], ends=(X_FB_DROP,))
+via(X_FB_DROP, Y_S0, "Metal2", "Metal3")
+via(X_FB_DROP, Y_FB, "Metal2", "Metal3")
+wire_v(X_FB_DROP, Y_S0, Y_FB)
+
 # INPUT NODE
-comb(Y_IN, [switches[3][1], m1_gate], ends=(X_SPINE,))
+comb(Y_IN, [m1_gate], ends=(X_SPINE,))
 via(X_SPINE, Y_IN, "Metal2", "Metal3")
 via(X_SPINE, Y_IN_TOP, "Metal2", "Metal3")
 wire_v(X_SPINE, Y_IN, Y_IN_TOP)
@@ -207,7 +215,7 @@ label("IN", X_M1 + 10.5, Y_IN)
 mt_left, mt_right, mt_gate = mos("nmos", X_RF + 0.85, Y_BASE + 30.0, 2, 8)
 comb(Y_IN_TOP, [mt_right, in_head], ends=(X_SPINE,))
 comb(Y_FB, [mt_left, fb_head], ends=(X_RF + 27.5,))
-label("FB", X_RF + 0.25, Y_FB)
+label("FB", mt_left[0], Y_FB)
 via(*mt_gate, "Metal1", "Metal2")
 wire_v(mt_gate[0], mt_gate[1], Y_VAGC)
 via(mt_gate[0], Y_VAGC, "Metal2", "Metal3")

@@ -39,7 +39,7 @@ the device. `cells/channel.sp` wires them.
 
 | Cell | Contents |
 |---|---|
-| tia_core | long low-threshold M1 with an NMOS cascode; PMOS load of 25 unit fingers, cascoded, whose gate is filtered by 19 MOhm of rhigh and 10 pF of MIM so the bias noise stays out of TIA_OUT; Rf of rhigh unit bars with four NMOS trim bypass switches; MT (2 um by 8 um); Cf. Drawn by layout/tia_core.py (19734 um2), with the load and its gate filter in one n-well on VDD |
+| tia_core | long low-threshold M1 with an NMOS cascode; PMOS load of 25 unit fingers, cascoded, whose gate is filtered by 19 MOhm of rhigh and 10 pF of MIM so the bias noise stays out of TIA_OUT; Rf of rhigh unit bars, its four trimmed segments at FB's end, each with an NMOS bypass switch; MT (2 um by 8 um); Cf. Drawn by layout/tia_core.py (19734 um2), with the load and its gate filter in one n-well on VDD |
 | postamp | PMOS pair with rhigh degeneration and rhigh loads, gain 4; baseline filter of 32 MOhm rhigh and 17 pF (four MIMs) with a fast-settle switch. Drawn by layout/postamp.py (17974 um2) |
 | peak_detector | current-mode error between POP - PON and the held peak, rectified into a 10 pF hold, both pairs linear past the post amplifier's saturated swing; 150 pA bleed from the rppd reference; clamp at about 1.3 VREF with four sink stacks; at each pulse a sink of 40 nA, timed to about 10 us from the same reference, takes about 40 mV off the hold and the charge path re-acquires the pulse's own peak; reset |
 | agc_integrator | transconductor from VPK and VREF into 72 pF (about 3.8 ms at tt); attack path that mirrors a copy of the hold's charge current (at most 40 nA) from VDD into VAGC while the hold is above about 1.25 VREF; VAGC held between a bottom and a top set by replicas of MT |

@@ -134,7 +134,8 @@ cascode sit inside a substrate guard ring. The PMOS load is 25 unit fingers of 1
 rows, with the reference diode and the cascode feed either side of the centre unit of the middle row
 and dummies at both ends of each row. One n-well on VDD holds the load and the gate filter, at least
 3 um beyond every PMOS, and the filter MIMs' top plate is ringed with TopMetal1 on VDD. Rf is 32 unit
-bars of 0.5 um by 14.8 um side by side, each trim switch beside its segment. MT sits beside Rf and Cf
+bars of 0.5 um by 14.8 um side by side, with the switched segments at FB's end and each trim switch
+beside its segment. MT sits beside Rf and Cf
 is one MIM.
 
 ![postamp as drawn by layout/postamp.py](postamp_layout.png)

@@ -93,6 +93,19 @@ and the item is open.
 fast_hot, which pulled TIA_OUT below IN and made the transimpedance non-monotonic in the code.
 Fix: 4 um by 0.5 um switches, 2.9 nA of leakage and 1.14 to 1.40 kOhm at slow_cold.
 
+**Supply rejection fell to 28.5 dB with TRIM driven from VDD.** With each high TRIM input tied to
+VDD through 1 kOhm, as the host's register outputs drive them, psrr_trim_vdd_db read 41.19, 45.88 and
+28.48 dB at tt (code 10), slow_cold (code 15) and fast_hot (code 4), against 51.98, 51.82 and 51.33 dB
+with the inputs on quiet sources (`signoff sim signoff/griplight.toml psrr --corner C` on the extracted
+core of commit 776de9a). The benches had driven TRIM from sources of their own, so none carried the
+supply's AC to the switches' gates. Cause: the switch that is on, 4 um by 0.5 um, passes 2.84 nA of
+gate tunnelling current at fast_hot, and that current moves by 14.8 nA per volt of its gate (the same
+run, from the drop across the 1 kOhm drive). The loop holds IN, so the current leaves through the
+unbypassed Rf between the switch and FB, which was the 17-unit base and every unbypassed segment on
+FB's side of the switch (25 units at code 4), and TIA_OUT moved 10.7 mV per volt of VDD. Fix: the switched segments sit at
+FB's end of Rf, smallest first, so at most seven units lie between a switch and FB (three at code 4).
+TIA_OUT then moves 0.49 mV per volt of VDD at fast_hot in the same run.
+
 **Cascode reference too low.** M1's drain sat at 39 to 70 mV, so M1 left saturation at the fast
 corners. Fix: a longer rhigh in the cascode reference puts the drain at 0.08 to 0.105 V.
 
