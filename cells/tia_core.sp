@@ -30,7 +30,7 @@ xcv vcas VSS cap_cmim w=10u l=10u                                               
 * model reads 1360 ohm/sq on w - 0.08 um, so a unit is 35 squares.
 * The switched segments sit at the FB end, smallest first. A switch that is on passes gate tunnelling
 * current that follows VDD, and that current leaves through the unbypassed Rf between the switch and
-* FB, so the order keeps that resistance to at most seven units instead of 17 to 31.
+* FB, which this order keeps to seven units at most.
 xr0 FB r0 VSS rhigh w=0.5u l=14.8u b=0                ; one unit, a 0.35 dB step at tt
 xr1 r0 r1 VSS rhigh w=0.5u l=29.6u b=0                ; 2 units
 xr2 r1 r2 VSS rhigh w=0.5u l=59.2u b=0                ; 4 units

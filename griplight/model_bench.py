@@ -52,26 +52,33 @@ def write_deck(name, directory, header, netlist):
 
 
 def start_deck(name, directory, header, netlist):
+    # ngspice's notes on stderr are unbuffered while stdout is written in blocks, so one file for
+    # both can split an echoed value; each stream gets a file of its own.
     deck = write_deck(name, directory, header, netlist)
-    log = open(directory / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
-    return name, process, log
+    logs = [open(directory / f"{name}.log", "w"), open(directory / f"{name}.err", "w")]
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory, stdout=logs[0], stderr=logs[1])
+    return name, process, logs
 
 
-def finish_deck(name, process, log, directory):
+def finish_deck(name, process, logs, directory):
     """Echoed values of a finished run, or SimulationError."""
     process.wait()
-    log.close()
+    for log in logs:
+        log.close()
     return read_log(name, directory, process.returncode)
 
 
 def read_log(name, directory, returncode=0):
-    """Echoed values of the log of one deck, as a finished run left it in the run folder."""
+    """Echoed values of the log of one deck, as a finished run left it in the run folder, with its
+    errors looked for in both the log and the error stream."""
     path = Path(directory) / f"{name}.log"
-    if not path.is_file():
-        raise SimulationError(f"{path}: no such file")
+    error_path = Path(directory) / f"{name}.err"
+    for needed in (path, error_path):
+        if not needed.is_file():
+            raise SimulationError(f"{needed}: no such file")
     text = path.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    streams = text + "\n" + error_path.read_text(errors="replace")
+    errors = [line.strip() for line in streams.splitlines() if ERROR.search(line)]
     if returncode != 0 or errors:
         raise SimulationError(f"{name}: ngspice exit {returncode}; " + "; ".join(errors[:3]))
     values = {}
@@ -87,8 +94,8 @@ def read_log(name, directory, returncode=0):
 def run_decks(directory, header, netlist):
     values = {}
     running = [start_deck(name, directory, header, netlist) for name in PARALLEL_DECKS]
-    for name, process, log in running:
-        values[name] = finish_deck(name, process, log, directory)
+    for name, process, logs in running:
+        values[name] = finish_deck(name, process, logs, directory)
     for name in SERIAL_DECKS:
         values[name] = finish_deck(*start_deck(name, directory, header, netlist), directory)
     return values

@@ -253,8 +253,9 @@ def test_garbled_raw_file_fails(tmp_path, text):
         model_bench.read_raw(path)
 
 
-def finished(tmp_path, log, code=0):
+def finished(tmp_path, log, code=0, errors=""):
     (tmp_path / "model_agc.log").write_text(log)
+    (tmp_path / "model_agc.err").write_text(errors)
 
     class Process:
         returncode = code
@@ -266,7 +267,7 @@ def finished(tmp_path, log, code=0):
         def close(self):
             pass
 
-    return model_bench.finish_deck("model_agc", Process(), Log(), tmp_path)
+    return model_bench.finish_deck("model_agc", Process(), [Log(), Log()], tmp_path)
 
 
 def test_deck_log_is_read(tmp_path):
@@ -274,15 +275,29 @@ def test_deck_log_is_read(tmp_path):
     assert model_bench.number({"model_agc": values}, "model_agc", "hold_c_f") == 1e-11
 
 
-@pytest.mark.parametrize("log, code", [
-    ("hold_c_f = 1e-11\n", 0),
-    ("Error: no such vector\nend of model_agc\n", 0),
-    ("error: no current in IBT\nend of model_agc\n", 0),
-    ("end of model_agc\n", 1),
+def test_note_on_the_error_stream_leaves_values_whole(tmp_path):
+    values = finished(tmp_path, "feedback_level_7 = 0.717315\nend of model_agc\n", 0,
+                      "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert model_bench.number({"model_agc": values}, "model_agc", "feedback_level_7") == 0.717315
+
+
+@pytest.mark.parametrize("log, code, errors", [
+    ("hold_c_f = 1e-11\n", 0, ""),
+    ("Error: no such vector\nend of model_agc\n", 0, ""),
+    ("error: no current in IBT\nend of model_agc\n", 0, ""),
+    ("end of model_agc\n", 1, ""),
+    ("hold_c_f = 1e-11\nend of model_agc\n", 0, "Error: no such vector as v(vpk)\n"),
+    ("hold_c_f = 1e-11\nend of model_agc\n", 0, "doAnalyses: TRAN:  Timestep too small\n"),
 ])
-def test_failed_deck_fails(tmp_path, log, code):
+def test_failed_deck_fails(tmp_path, log, code, errors):
     with pytest.raises(model_bench.SimulationError):
-        finished(tmp_path, log, code)
+        finished(tmp_path, log, code, errors)
+
+
+def test_missing_error_stream_fails(tmp_path):
+    (tmp_path / "model_agc.log").write_text("hold_c_f = 1e-11\nend of model_agc\n")
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.read_log("model_agc", tmp_path)
 
 
 @pytest.mark.parametrize("token", ["abc", "nan", "1.2.3"])
@@ -436,6 +451,8 @@ def folder_with_logs(tmp_path):
         f"vagc_bottom_v = 0.359\nvagc_top_v = 0.686\nfeedback_in_v = 0.255\n{levels}end of model_core\n")
     (tmp_path / "model_agc.log").write_text("hold_c_f = 1e-11\nagc_c_f = 7.2e-11\nend of model_agc\n")
     (tmp_path / "model_compare.log").write_text("end of model_compare\n")
+    for name in model_bench.DONE:
+        (tmp_path / f"{name}.err").write_text("Note: Starting dynamic gmin stepping\n")
     return tmp_path
 
 

@@ -383,6 +383,13 @@ top at 0.564 V (19 mV under its rail, MT at 68 kOhm) and track_loop 0 % overshoo
 The review_integrator run was made while the cell still held a release path, which does not act at
 the rails; its slope figures from that run are not quoted.
 
+**The model bench read a split value under the planted Cf fault.** In the clean-clone CI run of
+commit c688ac7 the fault cf_25p_model was not caught, because the model bench stopped at slow_cold
+with "feedback_level_7 = '0.7173Note:' is not a number". ngspice wrote its note on dynamic gmin
+stepping to stderr, unbuffered, into the same log as stdout, which it writes in blocks, and a block
+ended inside the echoed value. Fix: each deck's stdout and stderr go to files of their own
+(NAME.log and NAME.err), and both are searched for errors.
+
 **The post amplifier's gain bench read 9.7 to 13.4 dB on a fixed reference.** With 100 nA pulled out
 of IBP at every corner the drawn post amplifier's bench read 12.0 dB at tt, 13.4 dB at slow_cold and
 9.7 dB at fast_hot. The degenerated pair holds its gain only while its tail current follows n Ut over
