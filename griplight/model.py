@@ -43,9 +43,11 @@ class Resistor:
 
 
 def fit_resistor(voltage, current):
-    """Cubic through the origin, by least squares. Offsets of the sweep are the fit's own error."""
-    basis = np.column_stack([voltage, voltage ** 2, voltage ** 3])
-    (g1, g2, g3), *_ = np.linalg.lstsq(basis, current, rcond=None)
+    """Cubic by least squares, beside a constant that the resistor leaves out. The sweep forces FB,
+    so it also reads the gate current of the trim switches that are on, which enters FB beside Rf
+    and which the amplifier's output supplies in the closed loop."""
+    basis = np.column_stack([np.ones_like(voltage), voltage, voltage ** 2, voltage ** 3])
+    (_, g1, g2, g3), *_ = np.linalg.lstsq(basis, current, rcond=None)
     if not g1 > 0:
         raise FitError(f"feedback resistor fit gives a conductance of {g1:g} S")
     return Resistor(g1, g2, g3)

@@ -107,6 +107,14 @@ def test_resistor_fit_recovers_a_cubic():
     assert (fitted.g1, fitted.g2, fitted.g3) == pytest.approx((truth.g1, truth.g2, truth.g3), rel=1e-6)
 
 
+def test_resistor_fit_leaves_out_a_current_beside_it():
+    voltage = np.linspace(-0.03, 0.1, 66)
+    truth = model.Resistor(1.1e-6, -2e-7, 3e-7)
+    fitted = model.fit_resistor(voltage, truth.current(voltage) - 2.6e-9)
+    assert (fitted.g1, fitted.g2, fitted.g3) == pytest.approx((truth.g1, truth.g2, truth.g3), rel=1e-6)
+    assert fitted.conductance(0.045) == pytest.approx(truth.conductance(0.045), rel=1e-6)
+
+
 # AMPLIFIER AND CAPACITANCE FITS
 
 def test_amplifier_fit_recovers_the_gain():
