@@ -209,7 +209,8 @@ Every row held at every crossing where its bench ran. After the peak detector an
 were reworked for mismatch (R11), the peak detector's two loop benches, review_integrator, the
 channel at the two passive skews, ``make review-step`` and ``make review-agc-mid`` ran again on the
 circuits of commit c56e686; the other figures are from the earlier run of the same benches, whose
-blocks did not change. Two runs gave no figures. At ff_wcs review_integrator found VAGC still
+blocks did not change. tia_ac, tia_loop and bottom_loop, which hold tia_core, ran again on the
+circuits of commit 1f19acb, with Rf's trimmed segments at FB's end. Two runs gave no figures. At ff_wcs review_integrator found VAGC still
 slewing at the end of its 35 ms clamp window (the 19 nS integrator is slowest there), and
 track_loop's 10 nA case was still creeping by 3.7 % of its 1.8 mV step over the last 20 us of its
 window, with no overshoot. Both are listed as open in the design failure notes. Each figure below
@@ -234,30 +235,30 @@ comes from one ``signoff sim review/review.toml BENCH --corner C`` run.
      - 1.81 to 1.88
      - 0.62 to 0.67
    * - tia_ac zt_max_dbohm (trim code)
-     - 120.41 (15)
-     - 118.93 (4)
+     - 120.42 (15)
+     - 118.94 (4)
      - 120.43 (4)
-     - 118.74 (15)
+     - 118.83 (15)
    * - tia_ac range_db
      - 32.8
      - 27.0
      - 30.1
-     - 28.7
+     - 28.8
    * - tia_ac bw_khz, bottom and top
-     - 52.5, 565
+     - 52.6, 567
      - 75.0, 624
      - 64.8, 668
-     - 61.3, 504
+     - 61.1, 505
    * - tia_loop pm_deg
-     - 87.1 to 91.0
-     - 87.4 to 92.9
-     - 86.3 to 91.5
-     - 88.7 to 93.3
+     - 86.1 to 91.0
+     - 87.1 to 93.0
+     - 86.0 to 91.7
+     - 87.9 to 92.8
    * - bottom_loop, track_loop, clamp_loop overshoot_pct
      - 0.08, 0.02, 0.01
      - 0.18, 0.36, 0.02
      - 0.04, 0, 0.03
-     - 0.12, no figure (VPK still moving), 0
+     - 0.13, no figure (VPK still moving), 0
    * - review_postamp_dc pa_gain_db, compression at 37.5 mV
      - 12.01, -0.11 dB
      - 11.80, -0.05 dB

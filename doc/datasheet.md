@@ -16,7 +16,7 @@ VREF, and two source followers drive the ADC.
 | IN | input | photodiode cathode; light draws current out of IN |
 | OUTP, OUTN | output | to the ADC's sampling capacitors, 2 pF each; OUTP - OUTN rises with light |
 | VREF | input | AGC target for the pulse peak at the post amplifier's output, 150 mV through 10 kOhm |
-| TRIM3 to TRIM0 | input | static gain trim code at CMOS levels, chosen at 27 C for 120 dBOhm |
+| TRIM3 to TRIM0 | input | static gain trim code at CMOS levels, chosen at 27 C for 120 dBOhm; the benches drive each input through 1 kOhm, a high one from VDD in psrr_trim_vdd and from a quiet source at VDD's level in every other row |
 
 ## Operating conditions
 
@@ -36,42 +36,45 @@ passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 ## Results
 
 <!-- results table: written by python3 -m griplight.datasheet -->
-Figures of `signoff run signoff/griplight.toml` on commit 60015a8. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
+Figures of `signoff run signoff/griplight.toml` on commit 610a5d4. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Mismatch, worst sample | Netlist |
 |---|---|---|---|---|---|---|---|
-| zt_max | 117 to 123 | dBohm | 120.2 | 120.4 | 118.9 |  | extracted postamp, tia_core |
-| gain_range | at least 20 | dB | 30.56 | 32.82 | 27.03 |  | extracted postamp, tia_core |
-| bandwidth | at least 40 | kHz | 59.53 | 52.53 | 75.03 |  | extracted postamp, tia_core |
-| phase_margin | at least 45 | deg | 86.89 | 87.24 | 87.5 |  | extracted postamp, tia_core |
-| input_noise | at most 1 | pA/rtHz | 0.1571 | 0.1457 | 0.1935 |  | extracted postamp, tia_core |
+| zt_max | 117 to 123 | dBohm | 119.8 | 120.4 | 118.9 |  | extracted postamp, tia_core |
+| gain_range | at least 20 | dB | 30.19 | 32.83 | 27.03 |  | extracted postamp, tia_core |
+| bandwidth | at least 40 | kHz | 62.27 | 52.62 | 75.01 |  | extracted postamp, tia_core |
+| phase_margin | at least 45 | deg | 86.09 | 86.13 | 87.11 |  | extracted postamp, tia_core |
+| input_noise | at most 1 | pA/rtHz | 0.1605 | 0.1454 | 0.1909 |  | extracted postamp, tia_core |
 | function_typical | 106 to 212 | mV | 163.6 |  |  |  | extracted tia_core, postamp, output_buffer |
 | function | 106 to 212 | mV | 163.6 | 176 | 140.6 |  | extracted tia_core, postamp, output_buffer |
 | function_mismatch | 106 to 212 | mV |  |  |  | 138.7 (tt sample 7) | extracted tia_core, postamp, output_buffer |
-| agc_ratio | -3 to 3 | dB | 0.4145 | 0.7143 | 1.05 |  | extracted tia_core, postamp, output_buffer |
-| agc_ratio_mismatch | -3 to 3 | dB |  |  |  | 1.055 (tt sample 8) | extracted tia_core, postamp, output_buffer |
-| agc_settle | at most 20 | ms | 6.5 | 8.5 | 8.5 |  | extracted tia_core, postamp, output_buffer |
+| agc_ratio | -3 to 3 | dB | 0.7764 | 0.6992 | 1.022 |  | extracted tia_core, postamp, output_buffer |
+| agc_ratio_mismatch | -3 to 3 | dB |  |  |  | 1.051 (tt sample 8) | extracted tia_core, postamp, output_buffer |
+| agc_settle | at most 20 | ms | 7.5 | 7.5 | 8.5 |  | extracted tia_core, postamp, output_buffer |
 | power | at most 12 | uW | 7.407 |  |  |  | extracted tia_core, postamp, output_buffer |
 | startup | at least 10 | nA | 97.45 | 65.95 | 125.3 |  | schematic |
-| model_agreement | at most 1 | dB | 0.3583 | 0.4855 | 0.2201 |  | model, fitted to the extracted core |
-| distortion (stretch) | at most -40 | dBc | -25.78 | -23.86 | -26.89 |  | model, fitted to the extracted core |
-| supply_rejection (stretch) | at least 40 | dB | 51.98 | 51.82 | 51.33 |  | extracted tia_core, postamp, output_buffer |
+| model_agreement | at most 1 | dB | 0.3544 | 0.5053 | 0.2042 |  | model, fitted to the extracted core |
+| distortion (stretch) | at most -40 | dBc | -25.8 | -23.87 | -26.93 |  | model, fitted to the extracted core |
+| supply_rejection (stretch) | at least 40 | dB | 52.02 | 51.82 | 51.39 |  | extracted tia_core, postamp, output_buffer |
 | agc_mid_settle | at most 20 | ms | 8.5 | 11.5 | 12.5 |  | extracted tia_core, postamp, output_buffer |
-| psrr_extracted | at least 50 | dB | 51.98 | 51.82 | 51.33 |  | extracted tia_core, postamp, output_buffer |
-| agc_undershoot | at most 3 | dB | 9.58e-05 | 0.0001731 | 0.0003883 |  | extracted tia_core, postamp, output_buffer |
-| agc_undershoot_mismatch | at most 3 | dB |  |  |  | 0.9924 (slow_cold sample 10) | extracted tia_core, postamp, output_buffer |
+| psrr_extracted | at least 50 | dB | 52.02 | 51.82 | 51.39 |  | extracted tia_core, postamp, output_buffer |
+| psrr_trim_vdd | at least 40 | dB | 53.82 | 52.78 | 53.86 |  | extracted tia_core, postamp, output_buffer |
+| agc_undershoot | at most 3 | dB | 3.889e-05 | 0.0002903 | 0.000528 |  | extracted tia_core, postamp, output_buffer |
+| agc_undershoot_mismatch | at most 3 | dB |  |  |  | 0.7656 (slow_cold sample 10) | extracted tia_core, postamp, output_buffer |
 | agc_settle_mismatch | at most 20 | ms |  |  |  | 16.5 (slow_cold sample 7) | extracted tia_core, postamp, output_buffer |
 | startup_time | at most 10 | us | 1.456 | 5.374 | 0.8443 |  | schematic |
 | bottom_loop_stability | at most 23 | % | 0.1655 | 0.07597 | 0.1859 |  | extracted tia_core, postamp |
 | track_loop_stability | at most 23 | % | 0 | 0 | 0.005253 |  | extracted postamp |
 | clamp_loop_stability | at most 23 | % | 0.01148 | 0 | 0.01252 |  | extracted postamp |
-| model_bandwidth | at least 40 | kHz | 59.46 | 52.54 | 74.53 |  | model, fitted to the extracted core |
+| model_bandwidth | at least 40 | kHz | 62.63 | 52.65 | 75.89 |  | model, fitted to the extracted core |
 <!-- end of results table -->
 
-The run ended SIGNOFF PASS (the clean-clone CI run of commit 60015a8), and in the same CI run
+The run ended SIGNOFF PASS (the clean-clone CI run of commit 610a5d4), and in the same CI run
 `signoff run` ended SIGNOFF PASS on signoff/tia_core.toml, signoff/postamp.toml and
 signoff/output_buffer.toml, each on its drawn block's DRC, LVS, extraction and own row. The stretch row distortion is missed
-and gates nothing (Known limits). Supply rejection, the other stretch row, is met. The three planted
+and gates nothing (Known limits). Supply rejection, the other stretch row, is met at every corner,
+with the TRIM inputs on quiet sources (supply_rejection, psrr_extracted) and with each high TRIM input
+driven from VDD through 1 kOhm (psrr_trim_vdd). The three planted
 faults of the channel (Cf of 25 pF, caught by bandwidth and by model_bandwidth, and the start-up
 device's gate on VSS, caught by startup_time) were caught in the same run.
 
@@ -88,9 +91,9 @@ sign-off run of the results table unless a paragraph names another run.
 
 Zt is the TIA's transimpedance from IN to TIA_OUT with the 10 pF photodiode, at the five AGC
 settings of the loop bench (the ends of VAGC and three levels in equal steps of Zt between them).
-At maximum gain it is 120.2, 120.4 and 118.9 dBOhm at 1 kHz at tt, slow_cold and fast_hot, with a
--3 dB bandwidth of 59.5, 52.5 and 75.0 kHz. The gain range is 27.0 to 32.8 dB, and the loop's phase
-margin stays at 86.8 degrees or more at every setting. The model (dashed) is within 0.49 dB of the
+At maximum gain it is 119.8, 120.4 and 118.9 dBOhm at 1 kHz at tt, slow_cold and fast_hot, with a
+-3 dB bandwidth of 62.3, 52.6 and 75.0 kHz. The gain range is 27.0 to 32.8 dB, and the loop's phase
+margin stays at 86.0 degrees or more at every setting. The model (dashed) is within 0.51 dB of the
 transistors over each setting's band, worst at the top of VAGC.
 
 ### Channel transient
@@ -98,17 +101,17 @@ transistors over each setting's band, worst at the top of VAGC.
 ![The 60-pulse channel run at tt: OUTP - OUTN, VPK and VAGC](channel_tt.png)
 
 The channel runs from power-up through 30 pulses of 40 nA and then 30 of 400 nA. The power-on
-reset holds the hold and VAGC for about 2 ms, and the 40 nA pulses are held near 156 mV with VAGC
+reset holds the hold and VAGC for about 2 ms, and the 40 nA pulses are held near 150 mV with VAGC
 close to its bottom. At the step the first four 400 nA pulses overload the post amplifier. The clamp
 holds VPK near 1.3 VREF while the attack moves VAGC up in one step each pulse, and the output is
-back in its settling band 6.5 ms after the step, with no dip under its settled level. The settled
-amplitude at 400 nA is 164.4 mV, 0.46 dB above that at 40 nA, and the channel draws 7.41 uW.
+back in its settling band 7.5 ms after the step, with no dip under its settled level. The settled
+amplitude at 400 nA is 163.6 mV, 0.78 dB above that at 40 nA, and the channel draws 7.41 uW.
 
 ### Input noise
 
 ![Input-referred current noise at maximum gain, transistors and model](noise.png)
 
-The input-referred noise at maximum gain is 0.157, 0.146 and 0.194 pA/rtHz at 10 kHz at tt,
+The input-referred noise at maximum gain is 0.161, 0.145 and 0.191 pA/rtHz at 10 kHz at tt,
 slow_cold and fast_hot, against a limit of 1 pA/rtHz. Near 10 kHz Rf's unit bars give most of it (the
 design review's R12 gives the shares, from `make review-noise` on the schematic). Flicker noise rises below that, and M1's
 voltage noise across the input capacitance rises above it. The model follows the .noise sweep
@@ -162,16 +165,16 @@ of tia_core that the fit does not use. Its worst Zt error over each setting's ba
 
 | Setting | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 1, maximum gain | 0.02 dB | 0.01 dB | 0.07 dB |
-| 2 | 0.10 dB | 0.08 dB | 0.21 dB |
-| 3 | 0.09 dB | 0.06 dB | 0.15 dB |
-| 4 | 0.07 dB | 0.07 dB | 0.05 dB |
-| 5, minimum gain | 0.35 dB | 0.48 dB | 0.22 dB |
+| 1, maximum gain | 0.02 dB | 0.01 dB | 0.09 dB |
+| 2 | 0.06 dB | 0.08 dB | 0.06 dB |
+| 3 | 0.07 dB | 0.07 dB | 0.09 dB |
+| 4 | 0.07 dB | 0.06 dB | 0.08 dB |
+| 5, minimum gain | 0.35 dB | 0.51 dB | 0.20 dB |
 
-- The model's bandwidth at maximum gain is 59.4, 52.5 and 74.5 kHz, against 59.4, 52.5 and 74.9 kHz
+- The model's bandwidth at maximum gain is 62.6, 52.7 and 75.9 kHz, against 62.2, 52.5 and 74.9 kHz
   on transistors.
-- Its input noise at 10 kHz is 0.158, 0.147 and 0.192 pA/rtHz, against 0.157, 0.146 and
-  0.194 pA/rtHz from .noise.
+- Its input noise at 10 kHz is 0.162, 0.146 and 0.194 pA/rtHz, against 0.161, 0.145 and
+  0.191 pA/rtHz from .noise.
 - Its harmonic distortion at 400 nA peak (light from 0 to 400 nA on the 50 nA ambient) is -25.8,
   -23.9 and -26.9 dBc at the VAGC its loop map settles to for 400 nA pulses. A transistor run at
   tt gives -26.7 dBc at the same VAGC (`make review-distortion VAGC=0.591` on commit 8c7057e).
@@ -186,7 +189,11 @@ of tia_core that the fit does not use. Its worst Zt error over each setting's ba
   square term reached -30.6 dBc at best (design failure notes, Model).
 - The power-on reset does not re-arm after a dip of the supply, so after a brown-out the channel
   resumes without the hold reset, VAGC preset or fast settle.
-- The settled amplitude at 400 nA spreads with mismatch, from 156 to 188 mV over ten samples at tt.
+- After a tenfold fall in light only the integrator's nA tails raise the gain again, so the output
+  stays far below its regulated level for many periods. At fast_hot it is still rising 30 ms after
+  the fall, which fails the specification's 20 ms settling (design review, R16).
+- The settled amplitude at 400 nA spreads with mismatch, from 138.7 to 173.2 mV over the ten
+  samples at tt of the run in the results table.
 - At ff, 70 C and 1.32 V with wcs passives the channel settles in 13.5 ms after power-up, the
   longest of any run of the channel bench (`signoff sim review/review.toml channel --corner ff_wcs
   --samples 0` on commit c56e686, whose circuits are those of 8c7057e).

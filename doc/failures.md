@@ -102,9 +102,11 @@ supply's AC to the switches' gates. Cause: the switch that is on, 4 um by 0.5 um
 gate tunnelling current at fast_hot, and that current moves by 14.8 nA per volt of its gate (the same
 run, from the drop across the 1 kOhm drive). The loop holds IN, so the current leaves through the
 unbypassed Rf between the switch and FB, which was the 17-unit base and every unbypassed segment on
-FB's side of the switch (25 units at code 4), and TIA_OUT moved 10.7 mV per volt of VDD. Fix: the switched segments sit at
-FB's end of Rf, smallest first, so at most seven units lie between a switch and FB (three at code 4).
-TIA_OUT then moves 0.49 mV per volt of VDD at fast_hot in the same run.
+FB's side of the switch (25 units at code 4), and TIA_OUT moved 10.7 mV per volt of VDD. Fix: the
+switched segments sit at FB's end of Rf, smallest first, so at most seven units lie between a switch
+and FB (three at code 4). The same psrr run on the cells of commit c688ac7 moves TIA_OUT by 0.49 mV
+per volt of VDD at fast_hot, and the clean-clone CI run of commit 610a5d4 reads psrr_trim_vdd at
+53.82, 52.78 and 53.86 dB. The trim search at tt now chooses code 11 in place of 10.
 
 **Cascode reference too low.** M1's drain sat at 39 to 70 mV, so M1 left saturation at the fast
 corners. Fix: a longer rhigh in the cascode reference puts the drain at 0.08 to 0.105 V.
@@ -407,6 +409,15 @@ settled 400 nA pulses at 0.618 V of VAGC against about 0.59 V on transistors, ra
 worse than a transistor run at the same VAGC. Fix: the map and the distortion figure take TIA_OUT
 from the DC solution of both node equations (static_output). At 1 uA the map now regulates at
 0.670 V, and its distortion at 400 nA peak is within 0.9 dB of the transistors.
+
+**The model's gain at maximum gain read 0.5 dB high at fast_hot.** Once the trim segments sat at
+FB's end, the model agreed with the transistors within 0.50 dB at maximum gain at fast_hot, against
+0.07 dB before (clean-clone CI run of commit 1f19acb). Cause: the feedback sweep forces FB, so it
+also reads the gate current of the trim switch that is on, 2.6 nA there, which now enters FB beside
+Rf. The cubic was forced through the origin and bent to absorb that offset, so Rf's slope at the
+45 mV operating point read 0.6 dB high. Fix: the fit takes a constant beside the cubic and leaves it
+out, since the amplifier's output supplies that current in the closed loop. The maximum-gain setting
+then agrees within 0.09 dB at every corner (CI run of commit 610a5d4).
 
 **MT's distortion stays at -26 dBc.** At the settled gain for 400 nA MT carries most of the feedback
 current, and the AGC fixes the swing at TIA_OUT near 37 mV peak to peak whatever the light, so the

@@ -35,7 +35,9 @@ from IN into TIA_OUT.
   slope at the operating point to both. MT gives its source conductance to G_in and its drain
   conductance to G_fb. They differ because 50 nA of ambient already puts up to 50 mV across MT.
 - The operating point solves I_Rf(v) + I_MT(VAGC, V_IN, V_IN + v) = 50 nA for v.
-- Rf is a cubic fitted to the sweep at VAGC = 0.
+- Rf is a cubic fitted to the sweep at VAGC = 0, beside a constant that it leaves out: the sweep
+  forces FB, so it also reads the gate current of the trim switches that are on, which enters FB
+  beside Rf and which the amplifier supplies in the closed loop.
 - MT is the long-channel charge model of Enz and Vittoz (Charge-Based MOS Transistor Modeling, the
   long-channel static model), I = Ispec [F((Vp - V_S)/Ut) - F((Vp - V_D)/Ut)] with
   F(x) = ln^2(1 + e^(x/2)) and Vp = (VAGC - VT0)/n, fitted by least squares to the eight sweeps
