@@ -43,7 +43,8 @@ channel: $(SETUP) $(DRAWN_GDS)
 	$(PYTHON) -m griplight.plots channel $(CHANNEL_RUN)/spec/channel/tt --out build/plots/channel_tt.png \
 		--command "$(CHANNEL_SIM)"
 
-test: $(SETUP)
+# tests/test_layout.py reads the drawn blocks.
+test: $(SETUP) $(DRAWN_GDS)
 	$(PYTHON) -m pytest -q tests
 
 # DRAWN BLOCKS

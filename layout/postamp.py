@@ -52,8 +52,10 @@ filter_out = (X_F + (F_BARS - 1) * F_PITCH + 0.25, Y_F + F_LENGTH + 0.28)
 
 # BASELINE FILTER CAPACITOR
 # Four 53.25 um MIMs over the bars, since one 106.5 um MIM would break MIM.g. The bottom plates
-# (VSS) are bridged on Metal5 and the top plates (REF) on TopMetal1.
-MIM_SIDE, MIM_PITCH, X_MIM, Y_MIM = 53.25, 55.0, -1.0, -4.0
+# (VSS) are bridged on Metal5 and the top plates (REF) on TopMetal1. Each bottom plate runs 0.6 um
+# past its MIM, so the 55.1 um pitch leaves 0.65 um between plates, over the 0.6 um that M5.f
+# asks beside a line wider than 10 um.
+MIM_SIDE, MIM_PITCH, X_MIM, Y_MIM = 53.25, 55.1, -1.0, -4.0
 for i in range(2):
     for j in range(2):
         d.place("cmim", X_MIM + i * MIM_PITCH, Y_MIM + j * MIM_PITCH, w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")

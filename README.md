@@ -129,11 +129,11 @@ datasheet and in doc/model.md.
 The machine needs ngspice 45, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 and the `signoff` command, which is the project's sign-off tool. Only a run whose last
 line is SIGNOFF PASS is signed off. These two commands do all the set-up (the Python packages of
-`requirements.txt`, and the drawn core) and then run:
+`requirements.txt`, and the drawn blocks) and then run:
 
 ```
 make channel    # the nominal 60-pulse channel run at tt, its figures and build/plots/channel_tt.png
-make test       # the tests of the measurement, model and plot packages
+make test       # the tests of the measurement, model and plot packages, and of the drawn blocks' wide-line spacing
 ```
 
 `make channel` runs the nominal channel alone (no mismatch samples) into build/signoff/channel-tt
@@ -156,6 +156,13 @@ output_buffer.toml, each of which judges one drawn block's DRC, LVS, extraction 
 block alone. The short configurations run beside the channel's, each with its own log, and every
 verdict is checked once all have ended. While anything stands in `signoff/pending` the verdict is
 SIGNOFF OPEN.
+
+The sign-off's DRC runs the kit's KLayout deck, which measures the wide-line space rules (M1.e,
+M1.f, Mn.e and Mn.f of SG13G2 Layout Rules, sections 5.16 and 5.17) as a separation between the
+metal and its own wide part. Run here on two 20 um Metal5 plates 0.55 um apart, apart and joined by
+a bridge, it reported no M5.f. tests/test_layout.py, which `make test` runs, measures those four
+rules on every drawn block as spaces of the merged metal, notches included, and a space under any
+of them fails the tests.
 
 ## Documents
 

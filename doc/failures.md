@@ -364,6 +364,17 @@ then 8 such errors in 80 runs. Fix: layout/run.sh runs each layout script with a
 directory of its own and fails on an error or traceback in its log; ten such rounds with private
 directories gave none. The layout script also stops when the library gives no PCell.
 
+## Post amplifier layout
+
+**The Metal5 bottom plates of the filter MIMs stood 0.55 um apart.** Each cmim's bottom plate runs
+0.6 um past its MIM, and on a 55 um pitch the four plates, one shape with their bridges, left eight
+notches of 0.55 um over runs of 10 um and more, under the 0.6 um that M5.f asks beside a line over
+10 um wide (SG13G2 Layout Rules, section 5.17). The kit's deck, which the sign-off's DRC runs,
+measures that rule as a separation between the metal and its own wide part and reported none of
+them. Fix: a 55.1 um pitch, which leaves 0.65 um between plates, and tests/test_layout.py, which
+measures M1.e, M1.f, Mn.e and Mn.f on every drawn block as spaces of the merged metal, notches
+included. The block's area is unchanged.
+
 ## Simulation
 
 **Mismatch samples failed their operating point or stopped at the power-on release.** In the
