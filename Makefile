@@ -20,6 +20,10 @@ CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := startup tia_ac tia_loop bottom_loop track_loop clamp_loop review_postamp_dc \
 	review_buffer_gain review_integrator
 
+# Drawn blocks; defined before the rules that name their GDS, since make expands prerequisites as it reads
+DRAWN := tia_core output_buffer postamp
+DRAWN_GDS := $(foreach block,$(DRAWN),build/gds/$(block).gds)
+
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -50,8 +54,6 @@ test: $(SETUP) $(DRAWN_GDS)
 # DRAWN BLOCKS
 # layout/run.sh gives each KLayout run its own temporary directory and fails on an error in its log.
 # A fault's build draws only the block that it patches (make layout-BLOCK).
-DRAWN := tia_core output_buffer postamp
-DRAWN_GDS := $(foreach block,$(DRAWN),build/gds/$(block).gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py layout/run.sh
 	rm -f $@
