@@ -36,7 +36,7 @@ passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 ## Results
 
 <!-- results table: written by python3 -m griplight.datasheet -->
-Figures of `signoff run signoff/griplight.toml` on commit 610a5d4. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
+Figures of `signoff run signoff/griplight.toml` on commit 04c7b23. Each cell is the worst value at that corner, and the mismatch column the worst of the fixed-seed samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Mismatch, worst sample | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -47,29 +47,29 @@ Figures of `signoff run signoff/griplight.toml` on commit 610a5d4. Each cell is 
 | input_noise | at most 1 | pA/rtHz | 0.1605 | 0.1454 | 0.1909 |  | extracted postamp, tia_core |
 | function_typical | 106 to 212 | mV | 163.6 |  |  |  | extracted tia_core, postamp, output_buffer |
 | function | 106 to 212 | mV | 163.6 | 176 | 140.6 |  | extracted tia_core, postamp, output_buffer |
-| function_mismatch | 106 to 212 | mV |  |  |  | 138.7 (tt sample 7) | extracted tia_core, postamp, output_buffer |
-| agc_ratio | -3 to 3 | dB | 0.7764 | 0.6992 | 1.022 |  | extracted tia_core, postamp, output_buffer |
-| agc_ratio_mismatch | -3 to 3 | dB |  |  |  | 1.051 (tt sample 8) | extracted tia_core, postamp, output_buffer |
+| function_mismatch | 106 to 212 | mV |  |  |  | 136.4 (tt sample 7) | extracted tia_core, postamp, output_buffer |
+| agc_ratio | -3 to 3 | dB | 0.7765 | 0.6992 | 1.022 |  | extracted tia_core, postamp, output_buffer |
+| agc_ratio_mismatch | -3 to 3 | dB |  |  |  | 1.189 (tt sample 6) | extracted tia_core, postamp, output_buffer |
 | agc_settle | at most 20 | ms | 7.5 | 7.5 | 8.5 |  | extracted tia_core, postamp, output_buffer |
 | power | at most 12 | uW | 7.407 |  |  |  | extracted tia_core, postamp, output_buffer |
 | startup | at least 10 | nA | 97.45 | 65.95 | 125.3 |  | schematic |
-| model_agreement | at most 1 | dB | 0.3544 | 0.5053 | 0.2042 |  | model, fitted to the extracted core |
+| model_agreement | at most 1 | dB | 0.3543 | 0.5053 | 0.2043 |  | model, fitted to the extracted core |
 | distortion (stretch) | at most -40 | dBc | -25.8 | -23.87 | -26.93 |  | model, fitted to the extracted core |
-| supply_rejection (stretch) | at least 40 | dB | 52.02 | 51.82 | 51.39 |  | extracted tia_core, postamp, output_buffer |
+| supply_rejection (stretch) | at least 40 | dB | 52.03 | 51.82 | 51.4 |  | extracted tia_core, postamp, output_buffer |
 | agc_mid_settle | at most 20 | ms | 8.5 | 11.5 | 12.5 |  | extracted tia_core, postamp, output_buffer |
-| psrr_extracted | at least 50 | dB | 52.02 | 51.82 | 51.39 |  | extracted tia_core, postamp, output_buffer |
-| psrr_trim_vdd | at least 40 | dB | 53.82 | 52.78 | 53.86 |  | extracted tia_core, postamp, output_buffer |
-| agc_undershoot | at most 3 | dB | 3.889e-05 | 0.0002903 | 0.000528 |  | extracted tia_core, postamp, output_buffer |
-| agc_undershoot_mismatch | at most 3 | dB |  |  |  | 0.7656 (slow_cold sample 10) | extracted tia_core, postamp, output_buffer |
-| agc_settle_mismatch | at most 20 | ms |  |  |  | 16.5 (slow_cold sample 7) | extracted tia_core, postamp, output_buffer |
+| psrr_extracted | at least 50 | dB | 52.03 | 51.82 | 51.4 |  | extracted tia_core, postamp, output_buffer |
+| psrr_trim_vdd | at least 40 | dB | 53.83 | 52.78 | 53.85 |  | extracted tia_core, postamp, output_buffer |
+| agc_undershoot | at most 3 | dB | 3.971e-05 | 0.0001169 | 0.0004441 |  | extracted tia_core, postamp, output_buffer |
+| agc_undershoot_mismatch | at most 3 | dB |  |  |  | 0.9034 (slow_cold sample 10) | extracted tia_core, postamp, output_buffer |
+| agc_settle_mismatch | at most 20 | ms |  |  |  | 17.5 (slow_cold sample 7) | extracted tia_core, postamp, output_buffer |
 | startup_time | at most 10 | us | 1.456 | 5.374 | 0.8443 |  | schematic |
 | bottom_loop_stability | at most 23 | % | 0.1655 | 0.07597 | 0.1859 |  | extracted tia_core, postamp |
-| track_loop_stability | at most 23 | % | 0 | 0 | 0.005253 |  | extracted postamp |
-| clamp_loop_stability | at most 23 | % | 0.01148 | 0 | 0.01252 |  | extracted postamp |
+| track_loop_stability | at most 23 | % | 0 | 0 | 0 |  | extracted postamp |
+| clamp_loop_stability | at most 23 | % | 0.01148 | 0 | 0.02504 |  | extracted postamp |
 | model_bandwidth | at least 40 | kHz | 62.63 | 52.65 | 75.89 |  | model, fitted to the extracted core |
 <!-- end of results table -->
 
-The run ended SIGNOFF PASS (the clean-clone CI run of commit 610a5d4), and in the same CI run
+The run ended SIGNOFF PASS (the clean-clone CI run of commit 04c7b23), and in the same CI run
 `signoff run` ended SIGNOFF PASS on signoff/tia_core.toml, signoff/postamp.toml and
 signoff/output_buffer.toml, each on its drawn block's DRC, LVS, extraction and own row. The stretch row distortion is missed
 and gates nothing (Known limits). Supply rejection, the other stretch row, is met at every corner,
@@ -192,7 +192,7 @@ of tia_core that the fit does not use. Its worst Zt error over each setting's ba
 - After a tenfold fall in light only the integrator's nA tails raise the gain again, so the output
   stays far below its regulated level for many periods. At fast_hot it is still rising 30 ms after
   the fall, which fails the specification's 20 ms settling (design review, R16).
-- The settled amplitude at 400 nA spreads with mismatch, from 138.7 to 173.2 mV over the ten
+- The settled amplitude at 400 nA spreads with mismatch, from 136.4 to 175.4 mV over the ten
   samples at tt of the run in the results table.
 - At ff, 70 C and 1.32 V with wcs passives the channel settles in 13.5 ms after power-up, the
   longest of any run of the channel bench (`signoff sim review/review.toml channel --corner ff_wcs
