@@ -4,11 +4,10 @@ SG13G2 Layout Rules, sections 5.16 and 5.17, widen the minimum space beside a wi
 Mn.e beside a line over 0.3 um (Metal1) or 0.39 um (Metal2 to Metal5) with a parallel run over
 1 um, M1.f and Mn.f beside a line over 10 um with a run over 10 um. The kit's KLayout deck, which
 the sign-off's DRC runs, measures them as a separation between the metal and its own wide part.
-Run here by the kit's run_drc.py on two 20 um Metal5 plates 0.55 um apart, it reported no M5.f,
-with the plates apart and with them joined by a bridge, and it reported none on the postamp
-drawing whose MIM bottom plates stood 0.55 um apart. This test measures the same rules as spaces
-of the merged metal, between shapes and inside one (notches). It reads the GDS that `make test`
-draws first.
+Run here by the kit's run_drc.py on two 20 um Metal5 plates 0.55 um apart, it reports no M5.f,
+with the plates apart and with them joined by a bridge (the two cases below). This test measures
+the same rules as spaces of the merged metal, between shapes and inside one (notches). It reads
+the GDS that `make test` draws first.
 """
 from pathlib import Path
 

@@ -102,8 +102,9 @@ Figures of `signoff run signoff/griplight.toml` on commit 04c7b23. Each cell is 
 <!-- end of results table -->
 
 The run ended SIGNOFF PASS. It was the clean-clone CI run of commit 04c7b23; the later commits
-change only documents. The stretch row distortion is printed as missed (-25.8, -23.9 and -26.9 dBc
-from the model, against at most -40 dBc) and gates nothing; signoff/pending gives its reason and the
+change only documents and the docstring of tests/test_layout.py. The stretch row distortion is
+printed as missed (-25.8, -23.9 and -26.9 dBc from the model, against at most -40 dBc) and gates
+nothing; signoff/pending gives its reason and the
 three attempts made on it. The stretch row supply_rejection and the project rows psrr_extracted and
 psrr_trim_vdd are met at every corner, the last with each high TRIM input driven from VDD through
 1 kOhm. All three planted faults of the channel were caught in the same run:
